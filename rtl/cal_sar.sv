@@ -1,0 +1,143 @@
+`timescale 1ns/1ps
+
+// Successive-approximation search for the shared transconductor bias code.
+module cal_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,       // high when the trial code is too high
+    output logic [8:0] code,
+    output logic       rst_cap,
+    output logic       int_r,
+    output logic       int_t,
+    output logic       dump,
+    output logic       rev,
+    output logic       strobe,
+    output logic       done,
+    output logic       at_limit
+);
+
+  localparam logic [5:0] WAIT_CYCLES = 6'd32;
+  localparam logic [8:0] START_CODE = 9'h100;
+  localparam logic [2:0] PHASE_LAST = 3'd6;
+
+  typedef enum logic [1:0] {
+    WAITING,
+    CONVERTING,
+    FINISHED
+  } stage_t;
+
+  logic       reset_in_n;
+  logic       clock_enable;
+  logic       gated_clock;
+  logic [1:0] release_sync;
+  logic       reset_n;
+
+  stage_t     stage, stage_next;
+  logic [5:0] wait_count, wait_count_next;
+  logic [2:0] phase, phase_next;
+  logic [8:0] trial, trial_next;      // one-hot bit under test
+  logic       converting_next;
+
+  // CLOCK GATE
+
+  // The enable is latched while clk is low, so a gated pulse is never cut
+  // short. Once done is set the registers see no further edge until reset.
+  always_latch
+    if (!clk)
+      clock_enable <= !done;
+
+  assign gated_clock = clk & clock_enable;
+
+  // RESET SYNCHRONISER
+
+  // d_cosim sets its inputs before any process starts, so a reset held low
+  // from time zero gives the port no negedge. always_comb runs once at time
+  // zero after every process has started, which turns it into one.
+  always_comb
+    reset_in_n = rst_n;
+
+  always_ff @(posedge gated_clock or negedge reset_in_n)
+    if (!reset_in_n)
+      release_sync <= 2'b00;
+    else
+      release_sync <= {release_sync[0], 1'b1};
+
+  assign reset_n = release_sync[1];
+
+  // SEQUENCE
+
+  always_comb begin
+    stage_next      = stage;
+    wait_count_next = wait_count;
+    phase_next      = phase;
+    trial_next      = trial;
+
+    case (stage)
+      WAITING:
+        if (wait_count == WAIT_CYCLES) begin
+          stage_next = CONVERTING;
+          phase_next = 3'd0;
+          trial_next = START_CODE;
+        end else begin
+          wait_count_next = wait_count + 6'd1;
+        end
+
+      CONVERTING:
+        if (phase != PHASE_LAST)
+          phase_next = phase + 3'd1;
+        else if (trial == 9'd1)
+          stage_next = FINISHED;
+        else begin
+          phase_next = 3'd0;
+          trial_next = trial >> 1;
+        end
+
+      default: ;
+    endcase
+  end
+
+  assign converting_next = (stage_next == CONVERTING);
+
+  // REGISTERS
+
+  // Every output is decoded from the next state and registered, so the
+  // phase lines carry no decoding glitch.
+  always_ff @(posedge gated_clock or negedge reset_n)
+    if (!reset_n) begin
+      stage      <= WAITING;
+      wait_count <= 6'd0;
+      phase      <= 3'd0;
+      trial      <= 9'd0;
+      code       <= START_CODE;
+      rst_cap    <= 1'b1;
+      int_r      <= 1'b0;
+      int_t      <= 1'b0;
+      dump       <= 1'b1;
+      rev        <= 1'b0;
+      strobe     <= 1'b0;
+      done       <= 1'b0;
+      at_limit   <= 1'b0;
+    end else begin
+      stage      <= stage_next;
+      wait_count <= wait_count_next;
+      phase      <= phase_next;
+      trial      <= trial_next;
+
+      // The first trial equals the reset code, so the OR holds for bit 8 too.
+      if (converting_next && phase_next == 3'd0)
+        code <= code | trial_next;
+      else if (converting_next && phase_next == PHASE_LAST && cmp)
+        code <= code & ~trial;
+
+      rst_cap  <= !converting_next || phase_next == 3'd0 || phase_next == 3'd1
+                  || phase_next == PHASE_LAST;
+      int_r    <= converting_next && phase_next == 3'd2;
+      int_t    <= converting_next && phase_next == 3'd4;
+      dump     <= !(converting_next && (phase_next == 3'd2 || phase_next == 3'd4));
+      rev      <= converting_next && (phase_next == 3'd3 || phase_next == 3'd4);
+      strobe   <= converting_next && phase_next == 3'd5;
+      done     <= stage_next == FINISHED;
+      at_limit <= stage_next == FINISHED && (code == 9'd0 || code == 9'h1ff);
+    end
+
+endmodule

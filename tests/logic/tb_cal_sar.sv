@@ -1,0 +1,225 @@
+`timescale 1ns/1ps
+
+// Self-checking testbench for cal_sar around a behavioural comparator.
+module tb_cal_sar;
+
+  localparam realtime PERIOD = 50.0;
+  localparam int DONE_EDGE = 98;        // edge 1 is the first after release
+  localparam int WAIT_CYCLES = 32;
+  localparam int BIT_CYCLES = 7;
+  localparam int FIRST_CYCLE_EDGE = 3;  // two synchroniser edges come first
+  localparam int EDGE_LIMIT = 200;
+  localparam int AFTER_DONE_EDGES = 40;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       cmp = 1'b0;
+  logic [8:0] code;
+  logic       rst_cap, int_r, int_t, dump, rev, strobe, done, at_limit;
+
+  int     target;
+  integer seed = 11;
+  int     passed = 0;
+  int     failed = 0;
+
+  cal_sar dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // COMPARATOR MODEL
+
+  // The decision settles 10 ns into the strobe and holds until it ends.
+  // Outside the strobe the output is random, so a sample taken at any
+  // other edge shows up as a wrong code.
+  always @(posedge strobe)
+    #10 cmp = (code > target);
+
+  always @(clk)
+    if (!strobe)
+      #1 if (!strobe) cmp = $random(seed);
+
+  // MONITORS
+
+  logic    checking = 1'b0;
+  logic    after_done = 1'b0;
+  int      edge_count;
+  int      done_edge;
+  int      sequence_errors;
+  int      first_sequence_error;
+  int      int_r_pulses, int_t_pulses, strobe_pulses;
+  int      width_errors, overlap_errors;
+  int      toggles_after_done, gated_edges_after_done;
+  realtime int_r_rise, int_t_rise, strobe_rise;
+
+  wire [16:0] outputs = {code, rst_cap, int_r, int_t, dump, rev, strobe, done, at_limit};
+
+  function automatic logic [16:0] expected_outputs(input int cycle, input int target_code);
+    int         step, phase, bit_index;
+    logic [8:0] above, trial, expected_code;
+
+    if (cycle < WAIT_CYCLES)
+      return {9'h100, 8'b1001_0000};
+
+    if (cycle >= WAIT_CYCLES + 9 * BIT_CYCLES) begin
+      expected_code = target_code;
+      return {expected_code, 8'b1001_0010 | ((target_code == 0 || target_code == 511) ? 8'd1 : 8'd0)};
+    end
+
+    step      = cycle - WAIT_CYCLES;
+    phase     = step % BIT_CYCLES;
+    bit_index = 8 - step / BIT_CYCLES;
+    trial     = 9'd1 << bit_index;
+    above     = target_code & ~((trial << 1) - 9'd1);
+
+    if (phase == 6)
+      expected_code = above | (target_code & trial);
+    else
+      expected_code = above | trial;
+
+    return {expected_code,
+            phase == 0 || phase == 1 || phase == 6,   // rst_cap
+            phase == 2,                               // int_r
+            phase == 4,                               // int_t
+            !(phase == 2 || phase == 4),              // dump
+            phase == 3 || phase == 4,                 // rev
+            phase == 5,                               // strobe
+            2'b00};                                   // done, at_limit
+  endfunction
+
+  always @(posedge clk)
+    if (checking) begin
+      edge_count++;
+      #1 if (done === 1'b1 && done_edge < 0)
+        done_edge = edge_count;
+    end
+
+  always @(negedge clk)
+    if (checking && outputs !== expected_outputs(edge_count - FIRST_CYCLE_EDGE, target)) begin
+      if (sequence_errors == 0)
+        first_sequence_error = edge_count - FIRST_CYCLE_EDGE;
+      sequence_errors++;
+    end
+
+  always @(posedge int_r)  int_r_rise  = $realtime;
+  always @(posedge int_t)  int_t_rise  = $realtime;
+  always @(posedge strobe) strobe_rise = $realtime;
+
+  always @(negedge int_r)
+    if (checking) begin
+      int_r_pulses++;
+      if ($realtime - int_r_rise != PERIOD) width_errors++;
+    end
+
+  always @(negedge int_t)
+    if (checking) begin
+      int_t_pulses++;
+      if ($realtime - int_t_rise != PERIOD) width_errors++;
+    end
+
+  always @(negedge strobe)
+    if (checking) begin
+      strobe_pulses++;
+      if ($realtime - strobe_rise != PERIOD) width_errors++;
+    end
+
+  always @(int_r or int_t)
+    if (checking && int_r === 1'b1 && int_t === 1'b1)
+      overlap_errors++;
+
+  always @(outputs)
+    if (after_done) toggles_after_done++;
+
+  always @(posedge dut.gated_clock)
+    if (after_done) gated_edges_after_done++;
+
+  // CASES
+
+  task automatic run_case(input int target_code);
+    string      reasons;
+    logic [8:0] final_code;
+    logic       final_limit;
+
+    target = target_code;
+    reasons = "";
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+
+    edge_count = 0;
+    done_edge = -1;
+    sequence_errors = 0;
+    int_r_pulses = 0;
+    int_t_pulses = 0;
+    strobe_pulses = 0;
+    width_errors = 0;
+    overlap_errors = 0;
+    toggles_after_done = 0;
+    gated_edges_after_done = 0;
+
+    // Release mid-cycle, away from both clock edges.
+    @(negedge clk);
+    #7 rst_n = 1'b1;
+    checking = 1'b1;
+
+    for (int n = 0; n < EDGE_LIMIT && done !== 1'b1; n++)
+      @(negedge clk);
+
+    #1 after_done = 1'b1;
+    repeat (AFTER_DONE_EDGES) @(posedge clk);
+    @(negedge clk);
+    final_code = code;
+    final_limit = at_limit;
+    checking = 1'b0;
+    after_done = 1'b0;
+
+    if (done_edge < 0)
+      reasons = {reasons, $sformatf(" done never rose within %0d edges;", EDGE_LIMIT)};
+    else if (done_edge != DONE_EDGE)
+      reasons = {reasons, $sformatf(" done rose at edge %0d, expected %0d;", done_edge, DONE_EDGE)};
+    if (final_code !== target_code[8:0])
+      reasons = {reasons, $sformatf(" final code %0d;", final_code)};
+    if (final_limit !== (target_code == 0 || target_code == 511))
+      reasons = {reasons, $sformatf(" at_limit %b;", final_limit)};
+    if (int_r_pulses != 9 || int_t_pulses != 9)
+      reasons = {reasons, $sformatf(" %0d int_r and %0d int_t pulses;", int_r_pulses, int_t_pulses)};
+    if (strobe_pulses != 9)
+      reasons = {reasons, $sformatf(" %0d strobe pulses;", strobe_pulses)};
+    if (width_errors != 0)
+      reasons = {reasons, $sformatf(" %0d pulses not one period wide;", width_errors)};
+    if (overlap_errors != 0)
+      reasons = {reasons, $sformatf(" int_r and int_t overlapped %0d times;", overlap_errors)};
+    if (sequence_errors != 0)
+      reasons = {reasons, $sformatf(" %0d cycles off the phase table, first at cycle %0d;",
+                                    sequence_errors, first_sequence_error)};
+    if (toggles_after_done != 0)
+      reasons = {reasons, $sformatf(" %0d output changes after done;", toggles_after_done)};
+    if (gated_edges_after_done != 0)
+      reasons = {reasons, $sformatf(" %0d gated clock edges after done;", gated_edges_after_done)};
+
+    if (reasons == "") begin
+      passed++;
+      $display("PASS target_%0d", target_code);
+    end else begin
+      failed++;
+      $display("FAIL target_%0d:%s", target_code, reasons);
+    end
+  endtask
+
+  initial begin
+    run_case(0);
+    run_case(1);
+    run_case(2);
+    run_case(37);
+    run_case(127);
+    run_case(128);
+    run_case(255);
+    run_case(256);
+    run_case(257);
+    run_case(300);
+    run_case(383);
+    run_case(510);
+    run_case(511);
+    $display("END tb_cal_sar %0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule
