@@ -15,7 +15,7 @@ iref vdd iref 10u
 itone 0 nin dc 0 ac 1 sin(0 {itone} 1meg {t_tone})
 rsrc nin 0 100k
 csrc nin 0 0.2p
-cblk nin iin 1n
+cblk nin iin 10n
 
 * LOAD
 rload iout vload 1k

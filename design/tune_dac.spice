@@ -29,11 +29,14 @@ xu1 x gp vdd tune_dac_unit16
 .ends tune_dac_unit32
 
 * SERIES STACKS FOR THE THREE LOW BITS
-* A stack of n unit devices behaves as one device of n times the length, so it
-* carries 1/n of the unit current from the same gate line.
+* A stack of n devices of half the unit's L, and W trimmed 5% below half,
+* carries 1/n of the unit current from the same gate line. The trim makes up
+* for the lower threshold of the long unit device. The small device keeps the stack's
+* channel charge small, because the stack nodes charge from the bit's own
+* current and a full-size stack of eight took microseconds to settle.
 .subckt tune_dac_stack2 x gp top vdd
-xp0 mid gp top vdd sg13_lv_pmos w=5u l=10u
-xp1 x gp mid vdd sg13_lv_pmos w=5u l=10u
+xp0 mid gp top vdd sg13_lv_pmos w=2.38u l=5u
+xp1 x gp mid vdd sg13_lv_pmos w=2.38u l=5u
 .ends tune_dac_stack2
 
 .subckt tune_dac_stack4 x gp top vdd
@@ -48,9 +51,18 @@ xs1 x gp mid vdd tune_dac_stack4
 
 .subckt tune_dac b0 b1 b2 b3 b4 b5 b6 b7 b8 iref_dac iout vdd vss
 
-* REFERENCE DIODE
-xref iref_dac iref_dac vdd vdd sg13_lv_pmos w=53.68u l=10u ng=11    ; 10.735 units for 10 uA in, 0.9315 uA a unit
-xcpg iref_dac vss cparasitic c=50f
+* REFERENCE DIODE AND X4 COPY
+* The array gate line carries about 40 pF, so it is driven by a 40 uA diode
+* rather than by the 10 uA reference itself. This takes the start-up of the
+* output from about 4.8 us to about 1.1 us after the supply is up.
+xref iref_dac iref_dac vdd vdd sg13_lv_pmos w=20u l=4u ng=4    ; iref_dac 0.47 V at ss, 1.08 V, -20 C
+xcopy nmir iref_dac vdd vdd sg13_lv_pmos w=80u l=4u ng=16      ; 40 uA
+xnd nmir nmir vss vss sg13_lv_nmos w=8u l=4u                   ; Vgs near the gate line's level, so both NMOS see about the same Vds
+xns gp nmir vss vss sg13_lv_nmos w=8u l=4u
+xbig gp gp vdd vdd sg13_lv_pmos w=218.2u l=10u ng=43            ; 43 units, trimmed for 0.9315 uA a unit at tt
+xcpg gp vss cparasitic c=50f
+xcpr iref_dac vss cparasitic c=10f
+xcpn nmir vss cparasitic c=10f
 
 * CODE COMPLEMENTS
 xi0 n0 b0 vdd vss sg13g2_inv_1
@@ -65,23 +77,23 @@ xi8 n8 b8 vdd vss sg13g2_inv_1
 
 * OFFSET, 15 UNITS ALWAYS ON
 * Its switch is held on so that the offset branch sees the same drop as the bits.
-xoff8 x15 iref_dac vdd tune_dac_unit8
-xoff4 x15 iref_dac vdd tune_dac_unit4
-xoff2 x15 iref_dac vdd tune_dac_unit2
-xoff1 x15 iref_dac vdd tune_dac_unit
+xoff8 x15 gp vdd tune_dac_unit8
+xoff4 x15 gp vdd tune_dac_unit4
+xoff2 x15 gp vdd tune_dac_unit2
+xoff1 x15 gp vdd tune_dac_unit
 xso iout vss x15 vdd sg13_lv_pmos w=3.75u l=0.25u ng=2
 xcp15 x15 vss cparasitic c=10f
 
 * BIT SOURCES
-xu8 x8 iref_dac vdd tune_dac_unit32
-xu7 x7 iref_dac vdd tune_dac_unit16
-xu6 x6 iref_dac vdd tune_dac_unit8
-xu5 x5 iref_dac vdd tune_dac_unit4
-xu4 x4 iref_dac vdd tune_dac_unit2
-xu3 x3 iref_dac vdd tune_dac_unit
-xu2 x2 iref_dac vdd vdd tune_dac_stack2
-xu1 x1 iref_dac vdd vdd tune_dac_stack4
-xu0 x0 iref_dac vdd vdd tune_dac_stack8
+xu8 x8 gp vdd tune_dac_unit32
+xu7 x7 gp vdd tune_dac_unit16
+xu6 x6 gp vdd tune_dac_unit8
+xu5 x5 gp vdd tune_dac_unit4
+xu4 x4 gp vdd tune_dac_unit2
+xu3 x3 gp vdd tune_dac_unit
+xu2 x2 gp vdd vdd tune_dac_stack2
+xu1 x1 gp vdd vdd tune_dac_stack4
+xu0 x0 gp vdd vdd tune_dac_stack8
 
 * STEERING PAIRS
 * Each switch carries about 3.7 uA/um at L = 0.25 um with its gate at vss when

@@ -18,13 +18,14 @@ xrp sp tp 0 rppd w=1u l=12.3u  ; 3.2 kohm, a ladder tap
 xrn sn tn 0 rppd w=1u l=12.3u
 
 * SAMPLING SWITCHES
-vsmp smp0 0 pulse(0 {vdd} 80n 200p 200p 100n {period})
-xbs smpb smp0 vdd 0 sg13g2_buf_1
-xis smp smpb vdd 0 sg13g2_inv_1
-xsnp tp smp inp 0 sg13_lv_nmos w=1u l=0.13u
-xspp tp smpb inp vdd sg13_lv_pmos w=2u l=0.13u
-xsnn tn smp inn 0 sg13_lv_nmos w=1u l=0.13u
-xspn tn smpb inn vdd sg13_lv_pmos w=2u l=0.13u
+* The inputs float from 20 ns before each strobe to 30 ns after it ends.
+vhold hold0 0 pulse(0 {vdd} 80n 200p 200p 100n {period})
+xbh hold hold0 vdd 0 sg13g2_buf_1
+xit track hold vdd 0 sg13g2_inv_1
+xsnp tp track inp 0 sg13_lv_nmos w=1u l=0.13u
+xspp tp hold inp vdd sg13_lv_pmos w=2u l=0.13u
+xsnn tn track inn 0 sg13_lv_nmos w=1u l=0.13u
+xspn tn hold inn vdd sg13_lv_pmos w=2u l=0.13u
 
 * INPUT CAPACITORS
 xcr1 inp 0 cap_cmim w=25.8u l=25.8u
@@ -91,8 +92,10 @@ let kd_pos = abs(kick_diff_pos)
 let kd_neg = abs(kick_diff_neg)
 let kc_pos = abs(kick_cm_pos)
 let kc_neg = abs(kick_cm_neg)
-let kickback_diff_mv = 1e3*((kd_pos gt kd_neg)*kd_pos + (kd_pos le kd_neg)*kd_neg)
-let kickback_cm_mv = 1e3*((kc_pos gt kc_neg)*kc_pos + (kc_pos le kc_neg)*kc_neg)
+* round to 1 uV, below the solver's resolution on 4 pF
+let kickback_diff_mv = 1e-3*floor(1e6*((kd_pos gt kd_neg)*kd_pos + (kd_pos le kd_neg)*kd_neg) + 0.5)
+let kickback_cm_mv = 1e-3*floor(1e6*((kc_pos gt kc_neg)*kc_pos + (kc_pos le kc_neg)*kc_neg) + 0.5)
+* largest excursion while the strobe is high, after regeneration
 let vdiff_pos = abs(v(inp) - v(inn) - vp_before + vn_before)
 meas tran kick_peak_pos max vdiff_pos from=449n to=525n
 let vdiff_neg = abs(v(inp) - v(inn) - vp_before3 + vn_before3)

@@ -1,0 +1,121 @@
+* dac: replica transconductance at every code against the calibration target
+.include design/gm_cell.spice
+.include design/mim_array.spice
+.include design/cdcta_core.spice
+
+vsup vdd 0 dc {vdd}
+iref vdd iref 10u
+xbias iref vcm tap_hi vrst vth idac icdu vdd 0 bias
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idac ibias vdd 0 tune_dac
+xcore 0 iout vcm ibias icdu rep_inp rep_inn rep_out cr ct vdd 0 cdcta_core
+rload iout vload 1k
+vload vload 0 0.5
+
+* CODE THROUGH KIT BUFFERS
+xb0 code0 d0 vdd 0 sg13g2_buf_1
+xb1 code1 d1 vdd 0 sg13g2_buf_1
+xb2 code2 d2 vdd 0 sg13g2_buf_1
+xb3 code3 d3 vdd 0 sg13g2_buf_1
+xb4 code4 d4 vdd 0 sg13g2_buf_1
+xb5 code5 d5 vdd 0 sg13g2_buf_1
+xb6 code6 d6 vdd 0 sg13g2_buf_1
+xb7 code7 d7 vdd 0 sg13g2_buf_1
+xb8 code8 d8 vdd 0 sg13g2_buf_1
+vd0 d0 0 dc 0
+vd1 d1 0 dc 0
+vd2 d2 0 dc 0
+vd3 d3 0 dc 0
+vd4 d4 0 dc 0
+vd5 d5 0 dc 0
+vd6 d6 0 dc 0
+vd7 d7 0 dc 0
+vd8 d8 0 dc 0
+
+* REPLICA INPUTS SET TO THE SIMULATED TAPS, OUTPUT HELD MID-WINDOW
+vrp rep_inp 0 dc 0.5
+vrn rep_inn 0 dc 0.5
+vro rep_out 0 dc 0.45
+
+* CR ALONE, FOR ITS SIMULATED CAPACITANCE
+xcm cm 0 mim_x32
+vcm_meas cm 0 dc 0 ac 1
+
+.csparam vdd_level={vdd}
+.control
+setplot const
+let period = 50n
+op
+let tmp = v(tap_hi) - v(vcm)
+set dvin = "$&tmp"
+let tmp = v(vth) - v(vrst)
+set dvr = "$&tmp"
+let tmp = v(vcm)
+set vmid = "$&tmp"
+let tmp = (v(vth) + v(vrst))/2
+set vout = "$&tmp"
+ac lin 1 1meg 1meg
+let tmp = mag(i(vcm_meas))/(2*pi*1e6)
+set cr_f = "$&tmp"
+setplot const
+let g_target = $dvr*$cr_f/(2*$dvin*period)
+alter vro dc = $vout
+let tmp = $vmid + $dvin
+set vhigh = "$&tmp"
+let tmp = 1e3*$dvin
+echo "dvin_mv = $&tmp"
+let tmp = 1e12*$cr_f
+echo "cr_pf = $&tmp"
+
+* Adjacent pairs at every binary carry, where the steps are largest, and both ends.
+let step_max = 0
+let item = 0
+foreach pair 0 1 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 510 511
+  setplot const
+  let code = $pair
+  let bit = 0
+  while bit < 9
+    if floor(code / 2^bit) % 2
+      alter vd$&bit dc = $&vdd_level
+    else
+      alter vd$&bit dc = 0
+    end
+    let bit = bit + 1
+  end
+  alter vrp dc = $vhigh
+  alter vrn dc = $vmid
+  op
+  let tmp = i(vro)
+  set i_fwd = "$&tmp"
+  alter vrp dc = $vmid
+  alter vrn dc = $vhigh
+  op
+  let tmp = i(vro)
+  set i_rev = "$&tmp"
+  setplot const
+  let g = (($i_fwd) - ($i_rev))/(2*$dvin)
+  if code eq 0
+    let g_low = g
+  end
+  let item = item + 1
+  if item % 2 eq 0
+    let step = 100*(g - g_prev)/g_prev
+    if abs(step) gt step_max
+      let step_max = abs(step)
+    end
+  end
+  let g_prev = g
+end
+let g_high = g_prev
+let tmp = 1e6*g_target
+echo "g_target_us = $&tmp"
+let tmp = 1e6*g_low
+echo "g_code0_us = $&tmp"
+let tmp = 1e6*g_high
+echo "g_code511_us = $&tmp"
+let down = 100*(1 - g_low/g_target)
+let up = 100*(g_high/g_target - 1)
+echo "tune_down_pct = $&down"
+echo "tune_up_pct = $&up"
+echo "step_max_pct = $&step_max"
+.endc
+.end
