@@ -1,7 +1,7 @@
 ROOT := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: rtl calibrate test signoff
+.PHONY: rtl calibrate capacitors test signoff
 
 rtl:
 	bash scripts/build_rtl.sh
@@ -9,7 +9,11 @@ rtl:
 calibrate: rtl
 	signoff sim signoff/causal_trim.toml calibrate --corner tt
 
+capacitors:
+	python3 scripts/time_constants.py design/filter.toml
+
 test: rtl
+	python3 -c "import pytest, numpy" 2>/dev/null || python3 -m pip install --quiet pytest numpy
 	bash tests/logic/run.sh
 	python3 -m pytest -q tests
 

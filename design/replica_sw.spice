@@ -22,7 +22,7 @@ xsw7 rep_out dump dmp dmpb vdd vss replica_tg
 * CAPACITOR RESET
 * CR resets near 0.40 V and CT near 0.72 V, so equal switches still inject
 * unequal charge. Short channels and half-size dummies on the capacitor side
-* bring the CT release under 0.1 mV and the CR release under 1 mV.
+* keep the release small.
 xsw8 cr vrst rst_cap rst_capb vdd vss replica_tg_reset
 xsw9 ct vth rst_cap rst_capb vdd vss replica_tg_reset
 xdm8 cr rst_capb rst_cap vdd vss replica_tg_dummy

@@ -45,6 +45,6 @@ The findings below came from reading the plan before any design work. Each one n
    * - Reset and dump currents through ladder taps
      - medium
      - vrst follower, vth segment hung from it, replica dump at vrst
-     - cutoff row; a replica bench printing the reset residual is not yet written
+     - replica block bench, row reset_residual at every corner (0.39 % of vth - vrst at tt and ff_hot, 0.24 % at ss_cold, against 0.3 %, open); cutoff row
 
 The plan was revised while building. The step is 24.5 mV and vth - vrst is 245 mV (ratio 10), so the replica output stays within 0.35 to 0.60 V at 1.08 V. Each bit takes 7 cycles, with a dump cycle between the windows, and the search ends 98 cycles after rst_n.

@@ -1,0 +1,77 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import time_constants as tc
+
+KNOWN = [0.382683, 1.08239, 1.57716, 1.53073]
+
+
+def test_known_time_constants_in_order():
+    t = tc.solve(tc.butterworth(4))
+    assert t == pytest.approx(KNOWN, abs=6e-6)
+
+
+def test_rebuilt_polynomial_is_butterworth():
+    t = tc.solve(tc.butterworth(4))
+    assert tc.denominator(t) == pytest.approx([1, 2.613126, 3.414214, 2.613126, 1], abs=1e-6)
+
+
+def test_second_order_reference():
+    assert tc.butterworth(2) == pytest.approx([1, 2 ** 0.5, 1])
+
+
+def test_exchanged_s2_and_s3_coefficients_fail():
+    a4, a3, a2, a1, a0 = tc.butterworth(4)
+    with pytest.raises(tc.DesignError):
+        tc.solve([a4, a2, a3, a1, a0])
+
+
+def test_exchanged_t2_and_t4_fail():
+    t1, t2, t3, t4 = tc.solve(tc.butterworth(4))
+    with pytest.raises(tc.DesignError, match="s\\^2"):
+        tc.check((t1, t4, t3, t2), tc.butterworth(4))
+
+
+def test_reversed_time_constants_fail():
+    with pytest.raises(tc.DesignError):
+        tc.check(tuple(reversed(tc.solve(tc.butterworth(4)))), tc.butterworth(4))
+
+
+def test_capacitors_from_transconductance():
+    point = tc.load(ROOT / "design" / "filter.toml")
+    values = tc.capacitors(tc.solve(tc.butterworth(4)), point)
+    assert values["C1"] == pytest.approx(2.4363e-12, rel=1e-4)
+    assert values["C2"] == pytest.approx(6.8908e-12, rel=1e-4)
+    assert values["C3"] == pytest.approx(10.0407e-12, rel=1e-4)
+    assert values["C4"] == pytest.approx(9.7451e-12, rel=1e-4)
+    assert values["CR"] == values["CT"] == pytest.approx(4.0e-12, rel=1e-9)
+
+
+def test_capacitors_scale_with_transconductance():
+    point = tc.load(ROOT / "design" / "filter.toml")
+    t = tc.solve(tc.butterworth(4))
+    low = tc.capacitors(t, point)
+    high = tc.capacitors(t, dict(point, transconductance_s=2 * point["transconductance_s"]))
+    assert high["C3"] / low["C3"] == pytest.approx(2)
+    assert high["CR"] / low["CR"] == pytest.approx(2)
+
+
+@pytest.mark.parametrize("name", ["absent.toml", "filter_garbled.toml", "filter_missing_period.toml",
+                                  "filter_text_value.toml"])
+def test_bad_design_point_fails(name):
+    with pytest.raises(tc.DesignError):
+        tc.load(CASES / name)
+
+
+def test_command_exits_non_zero_on_garbled_input():
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "time_constants.py"),
+                           str(CASES / "filter_garbled.toml")], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "filter_garbled.toml" in done.stderr
