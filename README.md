@@ -10,29 +10,37 @@ iref -> bias -> vcm, ladder taps, vrst, vth     tune_dac <- code[8:0]     replic
 
 ## Results
 
-Figures from `signoff sim signoff/causal_trim.toml BENCH --corner tt` on the schematic (no layout exists yet), run in the session that built the first cut. Corners and mismatch have not been closed.
+Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit 0dc6344. Every figure is from the schematic, because no layout exists yet. Corners and mismatch have not been closed.
 
-| Row | Limit | tt, schematic | Bench |
-|---|---|---|---|
-| settle | at most 150 cycles | 98 cycles (rst_n release to done) | calibrate |
-| function_tt, cutoff | 9.5 to 10.5 MHz | 9.91 MHz at code 105 | calibrate |
-| cutoff_uncalibrated | reported | 13.64 MHz at the reset code 256 | calibrate |
-| passband | -1 to 1 dB | -0.53 dB | calibrate |
-| stopband | at least 38 dB | 35.8 dB, missed | calibrate |
-| power | at most 3.6 mW | 2.12 mW (analog and buffers; the co-simulated logic draws nothing in ngspice) | calibrate |
-| function | -1 to 1 dB | -0.46 dB | thd |
-| thd | at most -35 dBc | -35.2 dBc | thd |
-| ripple | at least 30 dB | 27.5 dB, missed | ripple |
-| stability | at most 15 % | 13.7 % (worst of codes 0, 256, 511) | step |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| settle | at most 150 cycles | 98 | 98 | 98 | calibrate |
+| settled code | | 106 | 132 | 100 | calibrate |
+| cutoff, function_tt | 9.5 to 10.5 MHz | 9.975 | 9.969 | 9.885 | calibrate |
+| cutoff_uncalibrated (code 256) | reported | 13.68 MHz | 12.68 MHz | 13.94 MHz | calibrate |
+| passband | -1 to 1 dB | -0.53 | -0.74 | -0.43 | calibrate |
+| stopband | at least 38 dB | 35.8, missed | 36.6, missed | 34.9, missed | calibrate |
+| power | at most 3.6 mW | 2.23 | | | calibrate |
+| function | -1 to 1 dB | -0.45 | -0.66 | -0.35 | thd |
+| thd | at most -35 dBc | -35.3 | -33.5, missed | -32.9, missed | thd |
+| ripple | at least 30 dB | 27.7, missed | 21.6, missed | 30.6 | ripple |
+| stability | at most 15 % | 13.8 | 13.7 | 11.8 | step |
+| tune_down | at least 35 % | 31.1, missed | | | dac |
+| tune_up | at least 35 % | 82.2 | | | dac |
+| tune_step | at most 1.5 % | 0.57 | 0.58 | 0.55 | dac |
+| tau_match | at most 1.2 % sigma | 2.10 (30 samples), missed | | | mismatch |
+| reset_residual (own row) | -0.3 to 0.3 % | 0.39, missed | 0.23 | 0.39, missed | replica |
 
-Every row that is not met, and every part not yet built, is listed in signoff/pending.
+Power counts the analog blocks and the kit buffers. The co-simulated logic draws nothing in ngspice. The planted circuit fault (bit 7's steering gates exchanged in tune_dac) was caught by the tune_step row in the same run. Every row that is not met, and every part not yet built, is listed in signoff/pending.
 
 ## Set-up
 
 Two commands do all the set-up on a machine with the kit, ngspice, Icarus and `signoff`:
 
     make calibrate     # builds the logic, runs the calibration at tt, prints the settled code, cycles and cutoff
-    make test          # the logic testbenches and the bench-code tests
+    make test          # the logic testbenches, the time-constant tests and the bench-code tests
+
+`make capacitors` prints t1 to t4, the rebuilt denominator and the capacitors C1 to C4, CR and CT for the design point in design/filter.toml. Its capacitors are node totals. The plate counts in design/cdcta_core.spice were set by simulation with the node parasitics, and they have not yet been checked against these totals.
 
 `signoff` is a tool this project needs. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that all that failed is listed in signoff/pending. `make signoff` runs it whole.
 
@@ -40,8 +48,9 @@ Two commands do all the set-up on a machine with the kit, ngspice, Icarus and `s
 
 | Path | Content |
 |---|---|
-| design/ | one block a file, hand-written SPICE |
+| design/ | one block a file, hand-written SPICE, and the filter's design point |
 | rtl/cal_sar.sv | calibration logic |
 | benches/ | sign-off benches (calibrate, thd, ripple, step, dac, mismatch) and block benches |
-| tests/ | logic testbenches and tests of the bench code |
+| scripts/ | logic build and the time-constant script |
+| tests/ | logic testbenches, tests of the scripts and the bench code, planted faults |
 | doc/ | design review table and design-failure notes |
