@@ -56,9 +56,9 @@ def tran_deck(vdd, stimulus):
     t_end = T_STOP - 20e-9
     bits = " ".join(f"v(xdut.code{bit})" for bit in range(9))
     bit_measures = "\n".join(f"meas tran b{bit} find v(xdut.code{bit}) at={t_end}" for bit in range(9))
-    # The code after each bit's decision, one bit period apart, ending on done.
+    # The code under trial at each strobe, one bit period apart, ending on done.
     walk = ["let k = 0", "while k < 9",
-            f"  let tk = t_done - (8 - k)*{7 * PERIOD} - 40n",
+            f"  let tk = t_done - (8 - k)*{7 * PERIOD} - 75n",
             "  let w = 0"]
     walk += [f"  meas tran wb{bit} find v(xdut.code{bit}) at=$&tk" for bit in range(9)]
     walk += ["  let w = " + " + ".join(f"(wb{bit} gt {half})*{1 << bit}" for bit in range(9)),

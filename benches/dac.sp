@@ -5,9 +5,9 @@
 
 vsup vdd 0 dc {vdd}
 iref vdd iref 10u
-xbias iref vcm tap_hi vrst vth idac icdu vdd 0 bias
+xbias iref vcm tap_hi vrst vth idac icdu vbs vdd 0 bias
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idac ibias vdd 0 tune_dac
-xcore 0 iout vcm ibias icdu rep_inp rep_inn rep_out cr ct vdd 0 cdcta_core
+xcore 0 iout vcm ibias vbs icdu rep_inp rep_inn rep_out cr ct vdd vdd 0 cdcta_core
 rload iout vload 1k
 vload vload 0 0.5
 
@@ -37,8 +37,7 @@ vrn rep_inn 0 dc 0.5
 vro rep_out 0 dc 0.45
 
 * CR ALONE, FOR ITS SIMULATED CAPACITANCE
-xcm cm 0 mim_x32
-vcm_meas cm 0 dc 0 ac 1
+vcm_meas cr 0 dc 0 ac 1
 
 .csparam vdd_level={vdd}
 .control
@@ -116,6 +115,10 @@ let down = 100*(1 - g_low/g_target)
 let up = 100*(g_high/g_target - 1)
 echo "tune_down_pct = $&down"
 echo "tune_up_pct = $&up"
+let tmp = g_low/g_target
+echo "gm_low_ratio = $&tmp"
+let tmp = g_high/g_target
+echo "gm_high_ratio = $&tmp"
 echo "step_max_pct = $&step_max"
 .endc
 .end

@@ -1,4 +1,4 @@
-* mismatch: trim search over the code with two windows and a strobe a bit, then .ac
+* mismatch: trim search over the code with two windows and a strobe a bit, then .ac at the settled code
 * The operating points of the final .op and .ac hold the phase sources at their
 * time-zero values, which is the state after done (caps in reset, output in the dump).
 .include design/gm_cell.spice
@@ -47,12 +47,19 @@ xdut vdd 0 iin iout iref clk rst_n done at_limit clk_a rstn_a cmp_a
 
 .csparam vdd_level={vdd}
 .control
-save v(xdut.q) v(xdut.vcm) i(vload)
+save v(xdut.q) v(xdut.vcm) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.n4) i(vload)
 op
 let tmp = v(xdut.vcm)
 set vcm_first = "$&tmp"
 
+* One device's threshold draw is read at every trial and again before the .ac.
+* A change would mean the die was drawn again during the search.
+set delvto_field = "[delvto]"
+set probe = n.xdut.xcore.xgmr.xm2.nsg13_lv_nmos
+
 setplot const
+let draw_first = @$probe$delvto_field
+let draw_change = 0
 let code = 0
 let bit = 8
 while bit ge 0
@@ -74,14 +81,48 @@ while bit ge 0
   if $q_value lt vdd_level/2
     let code = trial
   end
+  let tmp = abs(@$probe$delvto_field - draw_first)
+  if tmp gt draw_change
+    let draw_change = tmp
+  end
   echo "trial$&bit = $&trial"
   let bit = bit - 1
 end
 echo "code = $&code"
 
+* SETTLED CODE
+setplot const
+let k = 0
+while k < 9
+  if floor(code / 2^k) % 2
+    alter vd_code$&k dc = $&vdd_level
+  else
+    alter vd_code$&k dc = 0
+  end
+  let k = k + 1
+end
+
+* FILTER NODE OFFSETS FROM VCM
 op
 let tmp = 1e3*abs(v(xdut.vcm) - $vcm_first)
 echo "vcm_shift_mv = $&tmp"
+let worst = 0
+foreach node n1 n2 n3 n4
+  let tmp = 1e3*(v(xdut.xcore.$node) - v(xdut.vcm))
+  echo "offset_mv_$node = $&tmp"
+  if abs(tmp) gt worst
+    let worst = abs(tmp)
+  end
+end
+echo "node_offset_max_mv = $&worst"
+setplot const
+let tmp = abs(@$probe$delvto_field - draw_first)
+if tmp gt draw_change
+  let draw_change = tmp
+end
+let tmp = 1e6*draw_change
+echo "draw_change_uv = $&tmp"
+
 ac dec 50 1meg 40meg
 let hdb = db(i(vload))
 meas ac g1 find hdb at=1meg

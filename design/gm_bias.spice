@@ -1,6 +1,6 @@
-.subckt gm_bias vbn vbp vcp vcn vcm vdd vss
+.subckt gm_bias vbn vbs vbp vcp vcn vcm vdd vss
 * TAIL LINE
-xdn vbn vbn vss vss sg13_lv_nmos w=12u l=1u ng=2    ; half a tail, so tails run at twice the DAC current
+xdn vbn vbn vss vss sg13_lv_nmos w=12u l=1u ng=2  ; half a tail, so tails run at twice the DAC current
 
 * HALF-UNIT REPLICA SETS THE FOLDED SOURCES
 * Its output is tied to the PMOS source gate, so the source current settles at
@@ -8,15 +8,23 @@ xdn vbn vbn vss vss sg13_lv_nmos w=12u l=1u ng=2    ; half a tail, so tails run 
 xrm rd vcm rs vss sg13_lv_nmos w=20u l=1u ng=4      ; quarter of a pair device
 xrt rs vbn vss vss sg13_lv_nmos w=6u l=1u           ; quarter tail
 xrp rd vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2   ; quarter folded source
-xrc vbp vcp rd vdd sg13_lv_pmos w=6u l=0.25u
-xrnc vbp vcn rx vss sg13_lv_nmos w=3u l=0.25u
-xrns rx vbn vss vss sg13_lv_nmos w=6u l=1u          ; quarter sink
+xrc vbp vcp rd vdd sg13_lv_pmos w=8u l=0.35u
+xrnc vbp vcn rx vss sg13_lv_nmos w=8u l=0.5u ng=2
+xrns rx vbs vss vss sg13_lv_nmos w=5u l=2u          ; quarter sink
 
 * PMOS CASCODE LINE
-xncp vcp vbn vss vss sg13_lv_nmos w=12u l=1u ng=2
-xdcp vcp vcp vdd vdd sg13_lv_pmos w=3u l=0.5u       ; weak diode leaves the folded source 0.1 V past Vdsat
+* A quarter tail and a quarter sink draw the folded-source current through a
+* triode device, and the sink part alone runs through a cascode replica, as in
+* the unit. The source's margin then follows the code.
+xgpt yp vbn vss vss sg13_lv_nmos w=6u l=1u
+xgps vcp vbs vss vss sg13_lv_nmos w=5u l=2u
+xgp1 yp vcp vdd vdd sg13_lv_pmos w=3.25u l=0.5u
+xgp2 vcp vcp yp vdd sg13_lv_pmos w=8u l=0.35u
 
-* NMOS CASCODE LINE
-xpcn vcn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-xdcn vcn vcn vss vss sg13_lv_nmos w=2u l=1u         ; weak diode keeps the sink in saturation
+* NMOS CASCODE LINE, FIXED CURRENT
+xfn vf vbs vss vss sg13_lv_nmos w=5u l=2u
+xfp vf vf vdd vdd sg13_lv_pmos w=4u l=2u
+xgnp vcn vf vdd vdd sg13_lv_pmos w=4u l=2u
+xgn2 vcn vcn yn vss sg13_lv_nmos w=8u l=0.5u ng=2
+xgn1 yn vcn vss vss sg13_lv_nmos w=1.55u l=2u
 .ends gm_bias

@@ -1,14 +1,26 @@
 .subckt replica_ref pm m0 iref vga vcm tap_hi vrst vth vdd vss
+* LADDER SOURCE GATE
+* The step and segment sources take pm through their own filter, so the kick
+* that the CT reset puts on vth through Cgd stays off the shared reference.
+xrpg pm pmf vss rppd w=1u l=36u                         ; 10 kohm
+xcpg vdd pmf cap_cmim w=20u l=20u                      ; 0.6 pF to the sources' own rail
+
 * REPLICA INPUT STEP, TAP_LO IS VCM
-xpl tap_hi pm vdd vdd sg13_lv_pmos w=8u l=2u           ; 10 uA
-xrl1 tap_hi rl1 vss rppd w=1u l=4.5u                    ; 24 mV
-xrl2 rl1 vcm vss rppd w=1u l=4.5u
+* Every ladder resistor is one wide unit, and the four units are placed
+* interleaved (step, segment, step, segment).
+xpl tap_hi pmf vdd vdd sg13_lv_pmos w=16u l=4u          ; 10 uA, 64 um2 for 0.2 % ratio sigma
+xrl1 tap_hi rl1 vss rppd w=4u l=18u                     ; 24 mV
+xrl2 rl1 vcm vss rppd w=4u l=18u
 
 * VRST FOLLOWER AND THE VTH SEGMENT HUNG FROM IT
-xnf vdd vga vrst vss sg13_lv_nmos w=20u l=0.5u ng=4
+* The gate is filtered from vga, so the reset charge that reaches it through
+* Cgs stays on its own capacitor and leaves the bias block quiet.
+xrfg vga vgf vss rppd w=1u l=36u                        ; 10 kohm
+xcfg vgf vss cap_cmim w=20u l=20u                      ; 0.6 pF
+xnf vdd vgf vrst vss sg13_lv_nmos w=80u l=0.5u ng=16     ; wide for a low output impedance
 xnbf xf m0 vss vss sg13_lv_nmos w=80u l=2u ng=20       ; 200 uA sink
 xntf vrst iref xf vss sg13_lv_nmos w=80u l=2u ng=20
-xps vth pm vdd vdd sg13_lv_pmos w=80u l=2u ng=10       ; 100 uA, 10x the step current
-xrs1 vth rs1 vss rppd w=1u l=4.5u                       ; 240 mV
-xrs2 rs1 vrst vss rppd w=1u l=4.5u
+xps vth pmf vdd vdd sg13_lv_pmos w=160u l=4u ng=10      ; 100 uA, ten units of xpl
+xrs1 vth rs1 vss rppd w=4u l=18u                        ; 240 mV
+xrs2 rs1 vrst vss rppd w=4u l=18u
 .ends replica_ref

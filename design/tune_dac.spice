@@ -58,8 +58,8 @@ xs1 x gp mid vdd tune_dac_stack4
 xref iref_dac iref_dac vdd vdd sg13_lv_pmos w=20u l=4u ng=4    ; iref_dac 0.47 V at ss, 1.08 V, -20 C
 xcopy nmir iref_dac vdd vdd sg13_lv_pmos w=80u l=4u ng=16      ; 40 uA
 xnd nmir nmir vss vss sg13_lv_nmos w=8u l=4u                   ; Vgs near the gate line's level, so both NMOS see about the same Vds
-xns gp nmir vss vss sg13_lv_nmos w=8u l=4u
-xbig gp gp vdd vdd sg13_lv_pmos w=218.2u l=10u ng=43            ; 43 units, trimmed for 0.9315 uA a unit at tt
+xns gp nmir vss vss sg13_lv_nmos w=7.1u l=4u                   ; full-scale trim, 35.5 uA
+xbig gp gp vdd vdd sg13_lv_pmos w=218.2u l=10u ng=43            ; 43 units, width matched to a unit's current at its own Vds
 xcpg gp vss cparasitic c=50f
 xcpr iref_dac vss cparasitic c=10f
 xcpn nmir vss cparasitic c=10f
@@ -75,14 +75,12 @@ xi6 n6 b6 vdd vss sg13g2_inv_1
 xi7 n7 b7 vdd vss sg13g2_inv_1
 xi8 n8 b8 vdd vss sg13g2_inv_1
 
-* OFFSET, 15 UNITS ALWAYS ON
-* Its switch is held on so that the offset branch sees the same drop as the bits.
-xoff8 x15 gp vdd tune_dac_unit8
-xoff4 x15 gp vdd tune_dac_unit4
-xoff2 x15 gp vdd tune_dac_unit2
-xoff1 x15 gp vdd tune_dac_unit
-xso iout vss x15 vdd sg13_lv_pmos w=3.75u l=0.25u ng=2
-xcp15 x15 vss cparasitic c=10f
+* OFFSET, 8 UNITS ALWAYS ON
+* 64 LSB keeps the bottom step under 1.5 % of gm. Its switch is held on so
+* that the offset branch sees the same drop as the bits.
+xoff xoff gp vdd tune_dac_unit8
+xso iout vss xoff vdd sg13_lv_pmos w=2u l=0.25u ng=2
+xcpoff xoff vss cparasitic c=5f
 
 * BIT SOURCES
 xu8 x8 gp vdd tune_dac_unit32

@@ -123,11 +123,12 @@ module cal_sar (
       phase      <= phase_next;
       trial      <= trial_next;
 
-      // The first trial equals the reset code, so the OR holds for bit 8 too.
-      if (converting_next && phase_next == 3'd0)
-        code <= code | trial_next;
-      else if (converting_next && phase_next == PHASE_LAST && cmp)
-        code <= code & ~trial;
+      // The decision and the next trial bit land on the same edge, three
+      // cycles ahead of the next window, so the tuning bias never passes
+      // through a code that is not tried and has those cycles to settle.
+      // The first trial equals the reset code and needs no edge of its own.
+      if (converting_next && phase_next == PHASE_LAST)
+        code <= (cmp ? code & ~trial : code) | (trial >> 1);
 
       rst_cap  <= !converting_next || phase_next == 3'd0 || phase_next == 3'd1
                   || phase_next == PHASE_LAST;

@@ -51,7 +51,7 @@ def solve(coefficients):
     if len(coefficients) != ORDER + 1:
         raise DesignError(f"expected {ORDER + 1} coefficients, got {len(coefficients)}")
     require_butterworth(coefficients)
-    a4, a3, a2, a1, a0 = (c / coefficients[-1] for c in coefficients)
+    a4, a3, a2, a1, _ = coefficients
 
     t1 = a4 / a3
     t3_t4 = a2 - t1 * a1
@@ -68,10 +68,9 @@ def solve(coefficients):
 
 def check(t, coefficients):
     """The rebuilt denominator equals the target, or DesignError."""
-    scale = coefficients[-1]
     for power, (rebuilt, target) in enumerate(zip(reversed(denominator(t)), reversed(coefficients))):
-        if abs(rebuilt - target / scale) > TOLERANCE * max(1.0, abs(target / scale)):
-            raise DesignError(f"s^{power} coefficient rebuilt as {rebuilt:.6f}, target {target / scale:.6f}")
+        if abs(rebuilt - target) > TOLERANCE * max(1.0, abs(target)):
+            raise DesignError(f"s^{power} coefficient rebuilt as {rebuilt:.6f}, target {target:.6f}")
 
 
 # CAPACITORS

@@ -49,7 +49,7 @@ xdut vdd 0 iin iout iref clk rst_n done at_limit clk_a rstn_a cmp_a
 + d_rst_cap d_int_r d_int_t d_dump d_rev d_strobe d_done d_at_limit causal_trim
 
 .control
-save v(xdut.cr) v(xdut.ct) v(xdut.vrst) v(xdut.vth)
+save v(xdut.cr) v(xdut.ct) v(xdut.vrst) v(xdut.vth) v(xdut.rep_inp) v(xdut.rep_inn)
 tran 0.1n 2.05u 0 0.2n
 
 * QUIET DECISION VOLTAGE
@@ -121,5 +121,47 @@ meas tran ct_before find v(xdut.ct) at=1.449u
 meas tran ct_after find v(xdut.ct) at=1.453u
 let tmp = 100*(ct_after - ct_before)/vdecision
 echo "release_step_pct = $&tmp"
+
+* CT STEP AS ITS WINDOW OPENS
+* CT already ramps once its window is open, so the ramp is extrapolated back
+* to the edge from two points after it.
+* The same is printed for CR, whose step enters the decision with the other sign.
+let worst_window = 0
+let worst_cr_window = 0
+foreach t_start 1.35u 1.7u
+  let t_before = $t_start + 199.5n
+  let t_first = $t_start + 202n
+  let t_second = $t_start + 212n
+  meas tran ct_edge find v(xdut.ct) at=$&t_before
+  meas tran ct_first find v(xdut.ct) at=$&t_first
+  meas tran ct_second find v(xdut.ct) at=$&t_second
+  let ct_open = ct_first - (ct_second - ct_first)*1.9/10
+  let window_pct = 100*(ct_open - ct_edge)/vdecision
+  if abs(window_pct) gt abs(worst_window)
+    let worst_window = window_pct
+  end
+  let t_before = $t_start + 99.5n
+  let t_first = $t_start + 102n
+  let t_second = $t_start + 112n
+  meas tran cr_edge find v(xdut.cr) at=$&t_before
+  meas tran cr_first find v(xdut.cr) at=$&t_first
+  meas tran cr_second find v(xdut.cr) at=$&t_second
+  let cr_open = cr_first - (cr_second - cr_first)*1.9/10
+  let window_pct = 100*(cr_open - cr_edge)/vdecision
+  if abs(window_pct) gt abs(worst_cr_window)
+    let worst_cr_window = window_pct
+  end
+end
+echo "ct_window_step_pct = $&worst_window"
+echo "cr_window_step_pct = $&worst_cr_window"
+
+* REVERSED INPUT AT THE CT WINDOW
+* The input reverses one cycle ahead of the CT window. What is left of its
+* settling when the window opens is printed against its value at the window's end.
+let din = v(xdut.rep_inp) - v(xdut.rep_inn)
+meas tran din_open find din at=1.5501u
+meas tran din_close find din at=1.599u
+let tmp = 100*(din_open - din_close)/din_close
+echo "input_settle_pct = $&tmp"
 .endc
 .end

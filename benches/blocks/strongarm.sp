@@ -1,7 +1,7 @@
 StrongARM comparator on 4 pF inputs: kickback, decisions at +-1 mV, time and current
 .include design/strongarm.spice
 
-.param vcm=0.56 vstep=1m
+.param vcm=0.49 vstep=1m    ; CR and CT meet near vrst + 0.12 V
 .param period=350n strobe=50n
 
 * SUPPLIES
@@ -104,6 +104,13 @@ let kickback_peak_mv = 1e3*((kick_peak_pos gt kick_peak_neg)*kick_peak_pos + (ki
 print kickback_diff_mv
 print kickback_cm_mv
 print kickback_peak_mv
+
+* KICKBACK AGAINST THE DECISION
+* vth - vrst is 232 mV at tt in the replica testbench, the smallest of the corners.
+let kickback_pct = 100*kickback_diff_mv/232
+let kickback_peak_pct = 100*kickback_peak_mv/232
+print kickback_pct
+print kickback_peak_pct
 
 * SUPPLY CURRENT
 meas tran i_cmp avg i(vcmp) from=440n to=790n

@@ -10,6 +10,7 @@ module tb_cal_sar;
   localparam int FIRST_CYCLE_EDGE = 3;  // two synchroniser edges come first
   localparam int EDGE_LIMIT = 200;
   localparam int AFTER_DONE_EDGES = 40;
+  localparam int SETTLE_CYCLES = 3;     // code held this long before each int_r
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -49,7 +50,8 @@ module tb_cal_sar;
   int      int_r_pulses, int_t_pulses, strobe_pulses;
   int      width_errors, overlap_errors;
   int      toggles_after_done, gated_edges_after_done;
-  realtime int_r_rise, int_t_rise, strobe_rise;
+  int      code_changes, settle_errors;
+  realtime int_r_rise, int_t_rise, strobe_rise, code_change;
 
   wire [16:0] outputs = {code, rst_cap, int_r, int_t, dump, rev, strobe, done, at_limit};
 
@@ -72,7 +74,7 @@ module tb_cal_sar;
     above     = target_code & ~((trial << 1) - 9'd1);
 
     if (phase == 6)
-      expected_code = above | (target_code & trial);
+      expected_code = above | (target_code & trial) | (trial >> 1);
     else
       expected_code = above | trial;
 
@@ -129,6 +131,20 @@ module tb_cal_sar;
   always @(outputs)
     if (after_done) toggles_after_done++;
 
+  // CODE MOVES
+
+  // Each trial code must come in on a single edge and stand for the whole
+  // settling time before its first window opens.
+  always @(code)
+    if (checking && !after_done) begin
+      code_changes++;
+      code_change = $realtime;
+    end
+
+  always @(posedge int_r)
+    if (checking && $realtime - code_change < SETTLE_CYCLES * PERIOD)
+      settle_errors++;
+
   always @(posedge dut.gated_clock)
     if (after_done) gated_edges_after_done++;
 
@@ -154,6 +170,9 @@ module tb_cal_sar;
     overlap_errors = 0;
     toggles_after_done = 0;
     gated_edges_after_done = 0;
+    code_changes = 0;
+    settle_errors = 0;
+    code_change = $realtime;
 
     // Release mid-cycle, away from both clock edges.
     @(negedge clk);
@@ -190,6 +209,12 @@ module tb_cal_sar;
     if (sequence_errors != 0)
       reasons = {reasons, $sformatf(" %0d cycles off the phase table, first at cycle %0d;",
                                     sequence_errors, first_sequence_error)};
+    // Eight moves to the next trial, and one more if the last bit is rejected.
+    if (code_changes != 8 + (target_code % 2 == 0 ? 1 : 0))
+      reasons = {reasons, $sformatf(" code changed %0d times;", code_changes)};
+    if (settle_errors != 0)
+      reasons = {reasons, $sformatf(" %0d windows opened less than %0d cycles after a code change;",
+                                    settle_errors, SETTLE_CYCLES)};
     if (toggles_after_done != 0)
       reasons = {reasons, $sformatf(" %0d output changes after done;", toggles_after_done)};
     if (gated_edges_after_done != 0)

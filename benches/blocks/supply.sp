@@ -1,0 +1,185 @@
+* supply: output current against a 1 MHz signal on each block's own supply
+.include design/gm_cell.spice
+.include design/mim_array.spice
+.include design/cdcta_core.spice
+.include design/causal_trim.spice
+
+* SUPPLIES, ONE SERIES SOURCE A BLOCK
+vsup vdd 0 dc {vdd}
+vs_bias vdd_bias vdd dc 0 ac 0
+vs_dac vdd_dac vdd dc 0 ac 0
+vs_cdu vdd_cdu vdd dc 0 ac 0
+vs_gm vdd_gm vdd dc 0 ac 0
+vs_all vdd_all vdd dc 0 ac 0
+
+* REFERENCES AND DAC
+iref vdd iref 10u
+xbias iref vcm tap_hi vrst vth idac icdu vbs vdd_bias 0 bias
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idac ibias vdd_dac 0 tune_dac
+
+* CORE, THE CDU ON A SUPPLY OF ITS OWN
+xcore iin iout vcm ibias vbs icdu rep_inp rep_inn rep_out cr ct vdd_cdu vdd_gm 0 cdcta_core
+
+* CODE THROUGH KIT BUFFERS ON THE DAC SUPPLY
+xb0 code0 d0 vdd_dac 0 sg13g2_buf_1
+xb1 code1 d1 vdd_dac 0 sg13g2_buf_1
+xb2 code2 d2 vdd_dac 0 sg13g2_buf_1
+xb3 code3 d3 vdd_dac 0 sg13g2_buf_1
+xb4 code4 d4 vdd_dac 0 sg13g2_buf_1
+xb5 code5 d5 vdd_dac 0 sg13g2_buf_1
+xb6 code6 d6 vdd_dac 0 sg13g2_buf_1
+xb7 code7 d7 vdd_dac 0 sg13g2_buf_1
+xb8 code8 d8 vdd_dac 0 sg13g2_buf_1
+vd0 d0 0 dc 0
+vd1 d1 0 dc 0
+vd2 d2 0 dc 0
+vd3 d3 0 dc 0
+vd4 d4 0 dc 0
+vd5 d5 0 dc 0
+vd6 d6 0 dc 0
+vd7 d7 0 dc 0
+vd8 d8 0 dc 0
+
+* REPLICA HELD FOR THE CODE SEARCH
+vrp rep_inp 0 dc 0.5
+vrn rep_inn 0 dc 0.5
+vro rep_out 0 dc 0.45
+vcm_meas cr 0 dc 0 ac 0
+
+* NORTON INPUT AND LOAD
+rsrc nin 0 100k
+csrc nin 0 0.2p
+cblk nin iin 10n
+rload iout vload 1k
+cload iout 0 0.5p
+vload vload 0 0.5
+
+* WHOLE IP ON ONE SUPPLY, SAME CODE, PHASES AS AFTER CALIBRATION
+iref_all vdd iref_all 10u
+vclk clk 0 dc 0
+vrstn rst_n 0 dc 0
+vd_rst_cap d_rst_cap 0 dc {vdd}
+vd_dump d_dump 0 dc {vdd}
+vd_int_r d_int_r 0 dc 0
+vd_int_t d_int_t 0 dc 0
+vd_rev d_rev 0 dc 0
+vd_strobe d_strobe 0 dc 0
+vd_done d_done 0 dc 0
+vd_at_limit d_at_limit 0 dc 0
+rsrc_all nin_all 0 100k
+csrc_all nin_all 0 0.2p
+cblk_all nin_all iin_all 10n
+rload_all iout_all vload_all 1k
+cload_all iout_all 0 0.5p
+vload_all vload_all 0 0.5
+xip vdd_all 0 iin_all iout_all iref_all clk rst_n done at_limit clk_a rstn_a cmp_a
++ d0 d1 d2 d3 d4 d5 d6 d7 d8
++ d_rst_cap d_int_r d_int_t d_dump d_rev d_strobe d_done d_at_limit causal_trim
+
+.csparam vdd_level={vdd}
+.control
+setplot const
+let period = 50n
+
+* CALIBRATION TARGET FROM THE SIMULATED LADDER AND CR
+op
+let tmp = v(tap_hi) - v(vcm)
+set dvin = "$&tmp"
+let tmp = v(vth) - v(vrst)
+set dvr = "$&tmp"
+let tmp = v(vcm)
+set vmid = "$&tmp"
+let tmp = (v(vth) + v(vrst))/2
+set vout = "$&tmp"
+alter vcm_meas acmag = 1
+ac lin 1 1meg 1meg
+let tmp = mag(i(vcm_meas))/(2*pi*1e6)
+set cr_f = "$&tmp"
+alter vcm_meas acmag = 0
+setplot const
+let g_target = $dvr*$cr_f/(2*$dvin*period)
+alter vro dc = $vout
+let tmp = $vmid + $dvin
+set vhigh = "$&tmp"
+
+* CODE SEARCH ON THE REPLICA UNIT
+* Keeps the largest code whose replica gm stays at or below the target, as
+* the calibration does with its two reversed windows.
+let code = 0
+let trial_bit = 8
+while trial_bit ge 0
+  setplot const
+  let trial = code + 2^trial_bit
+  let bit = 0
+  while bit < 9
+    if floor(trial / 2^bit) % 2
+      alter vd$&bit dc = $&vdd_level
+    else
+      alter vd$&bit dc = 0
+    end
+    let bit = bit + 1
+  end
+  alter vrp dc = $vhigh
+  alter vrn dc = $vmid
+  op
+  let tmp = i(vro)
+  set i_fwd = "$&tmp"
+  alter vrp dc = $vmid
+  alter vrn dc = $vhigh
+  op
+  let tmp = i(vro)
+  set i_rev = "$&tmp"
+  setplot const
+  let g = (($i_fwd) - ($i_rev))/(2*$dvin)
+  if g le g_target
+    let code = trial
+  end
+  let trial_bit = trial_bit - 1
+end
+let bit = 0
+while bit < 9
+  if floor(code / 2^bit) % 2
+    alter vd$&bit dc = $&vdd_level
+  else
+    alter vd$&bit dc = 0
+  end
+  let bit = bit + 1
+end
+alter vrp dc = $vmid
+alter vrn dc = $vmid
+echo "code = $&code"
+
+* ONE BLOCK'S SUPPLY AT A TIME
+let re_sum = 0
+let im_sum = 0
+foreach block bias dac cdu gm
+  alter vs_$block acmag = 1
+  ac lin 1 1meg 1meg
+  let tmp = real(i(vload))
+  set re_part = "$&tmp"
+  let tmp = imag(i(vload))
+  set im_part = "$&tmp"
+  alter vs_$block acmag = 0
+  setplot const
+  let re_sum = re_sum + $re_part
+  let im_sum = im_sum + $im_part
+  let tmp = 1e6*sqrt(($re_part)^2 + ($im_part)^2)
+  echo "y_{$block}_us = $&tmp"
+end
+let tmp = 1e6*sqrt(re_sum^2 + im_sum^2)
+echo "y_parts_us = $&tmp"
+
+* WHOLE IP
+alter vs_all acmag = 1
+ac lin 1 1meg 1meg
+let tmp = real(i(vload_all))
+set re_whole = "$&tmp"
+let tmp = imag(i(vload_all))
+set im_whole = "$&tmp"
+setplot const
+let tmp = 1e6*sqrt(($re_whole)^2 + ($im_whole)^2)
+echo "y_total_us = $&tmp"
+let tmp = 1e6*sqrt(($re_whole - re_sum)^2 + ($im_whole - im_sum)^2)
+echo "y_rest_us = $&tmp"
+.endc
+.end

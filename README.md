@@ -50,7 +50,8 @@ Two commands do all the set-up on a machine with the kit, ngspice, Icarus and `s
 |---|---|
 | design/ | one block a file, hand-written SPICE, and the filter's design point |
 | rtl/cal_sar.sv | calibration logic |
-| benches/ | sign-off benches (calibrate, thd, ripple, step, dac, mismatch) and block benches |
+| benches/ | sign-off benches (calibrate, thd, ripple, step, dac, mismatch) and block benches (gm_unit, gm_bias_loop, cdu, supply, tune_dac, replica, replica_droop, strongarm) |
 | scripts/ | logic build and the time-constant script |
 | tests/ | logic testbenches, tests of the scripts and the bench code, planted faults |
-| doc/ | design review table and design-failure notes |
+| doc/ | design review table, crossing table and design-failure notes |
+| crossings/ | the configuration with the passive crossings, run by hand with `signoff sim` and never by CI |
