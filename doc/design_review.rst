@@ -64,8 +64,8 @@ Five cases were raised from the plan and the specification alone. Each was check
      - Outcome
      - Covered by
    * - Output branches run out of current at low codes, because they scale with the tail
-     - fixed: the output sinks mirror the fixed reference (vbs) and the folded sources carry tail plus sink, so a branch keeps about 50 uA at every code
-     - thd row at every corner; thd at ss devices with bcs passives, -20 C, in the crossing table
+     - still open: the output sinks now mirror the fixed reference (vbs) and the folded sources carry tail plus sink, so a branch keeps about 50 uA at every code, but at the lowest-code crossing (code 127) the pairs' own linear range limits THD to -25.0 dBc
+     - thd row at every corner; thd at ss devices with bcs passives, -20 C, in the crossing table, listed in signoff/pending
    * - A top code of 1.35 times the target cannot correct gm that is 35 % low
      - fixed: 8 always-on units in place of 15 and a larger full scale give 0.41 to 1.64 of the target at tt
      - rows range_low and range_high on the dac bench, tune_down and tune_up
@@ -82,7 +82,7 @@ Five cases were raised from the plan and the specification alone. Each was check
 Review of the first cut
 -----------------------
 
-The first cut was measured with short runs at one corner and with the calibrate and thd benches at four crossings. The table gives the fix of each finding and the row that now holds it in CI. Figures are from the schematic.
+The first cut was measured with short runs at one corner and with the calibrate and thd benches at four crossings. The table gives the fix of each finding and the row that now holds it in CI. Figures are from the schematic, from the sign-off run of commit 0c51dd3 unless a development run is named.
 
 .. list-table::
    :header-rows: 1
@@ -92,19 +92,19 @@ The first cut was measured with short runs at one corner and with the calibrate 
      - Covered by
    * - Ripple 21.6 dB at ss_cold, bias lines follow vdd
      - vcm from a cascoded source of its own, cascode gates from generators referred to their own rail, cascoded CDU class-A sources, the sink line from the ground-referred reference diode
-     - ripple row (35.6 dB at tt); row supply_transfer on the supply block bench, split by block (tt: 14.2 uS in all, bias 10.5, transconductors 10.5, DAC 5.7, CDU 1.6)
+     - ripple row (31.4 to 39.3 dB); row supply_transfer on the supply block bench, split by block (tt: 14.8 uS in all; a development run at tt gave bias 10.5, transconductors 10.5, DAC 5.7, CDU 1.6)
    * - Stopband 34.9 dB at ff_hot, gm1's swing reaches gm4 through the shared bias lines
      - every transconductor takes its tail, sink and source lines through its own RC, outside gm_bias's replica loop
-     - stopband row; rows bias_loop_overshoot and bias_loop_startup on the gm_bias_loop block bench
+     - stopband row (39.6 dB at ff_hot, 41.0 at tt, 42.3 at ss_cold); rows bias_loop_overshoot and bias_loop_startup on the gm_bias_loop block bench
    * - THD -32.9 dBc at ff_hot, pairs unbalanced and output branches scaled with the code
      - the replica's tail fingers match the unit's (copy DC 6.7 uA to 0.26 uA), output branches on the fixed sink line
-     - thd row (-39.2 dBc at tt and ff_hot)
+     - thd row (-36.9 dBc at tt, -34.5 at ss_cold, -36.0 at ff_hot in the sign-off run of commit 0c51dd3, listed)
    * - Output sinks 14 mV inside triode, G R of node 2/3 45.6
      - cascode gates from stiff fixed-current generators, longer cascodes
      - rows headroom, headroom_hot_low_supply, node_resistance_tt, node_resistance, cdu_headroom; headroom still below 30 mV at ss_cold, ff_hot and ss 1.08 V 85 C, listed
    * - tau_match 2.10 % sigma
      - systematic z offset removed (5.9 uA to 0.2 uA), wider interleaved ladder resistors and larger ladder sources, filter node offsets printed for every sample
-     - tau_match row; row cdu_offset on the cdu block bench
+     - tau_match row (1.05 % sigma of 30 samples); row cdu_offset on the cdu block bench
    * - Replica decision shifted 2.8 % by the copy's G R
      - open; a common-gate stage after the copy reached G R of 868 at tt, but it moved the calibrated cutoff to 10.74 MHz at tt and 11.60 MHz at ff_hot and was taken out
      - row replica_droop, listed
@@ -112,7 +112,7 @@ The first cut was measured with short runs at one corner and with the calibrate 
      - open; parking the output on vth in the dump cycle gave -1.2 % together with the common-gate stage, which was taken out
      - row ct_step on the replica block bench, listed
    * - tune_down 31.1 %, tt at code 105
-     - range recentred, tt now settles near code 200
+     - range recentred, tt now settles at code 192
      - tune_down, range_low, range_high
    * - The mismatch bench measured at the last trial code
      - the settled code is set before the final .op and .ac

@@ -10,28 +10,49 @@ iref -> bias -> vcm, ladder taps, vrst, vth     tune_dac <- code[8:0]     replic
 
 ## Results
 
-Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit 0dc6344. Every figure is from the schematic, because no layout exists yet. Corners and mismatch have not been closed.
+Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit 0c51dd3. Every figure is from the schematic, because no layout exists yet. That run ended SIGNOFF FAIL, because the thd and stability misses below were not yet listed in signoff/pending. They are now, and nothing else changed before this table was written.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | settle | at most 150 cycles | 98 | 98 | 98 | calibrate |
-| settled code | | 106 | 132 | 100 | calibrate |
-| cutoff, function_tt | 9.5 to 10.5 MHz | 9.975 | 9.969 | 9.885 | calibrate |
-| cutoff_uncalibrated (code 256) | reported | 13.68 MHz | 12.68 MHz | 13.94 MHz | calibrate |
-| passband | -1 to 1 dB | -0.53 | -0.74 | -0.43 | calibrate |
-| stopband | at least 38 dB | 35.8, missed | 36.6, missed | 34.9, missed | calibrate |
-| power | at most 3.6 mW | 2.23 | | | calibrate |
-| function | -1 to 1 dB | -0.45 | -0.66 | -0.35 | thd |
-| thd | at most -35 dBc | -35.3 | -33.5, missed | -32.9, missed | thd |
-| ripple | at least 30 dB | 27.7, missed | 21.6, missed | 30.6 | ripple |
-| stability | at most 15 % | 13.8 | 13.7 | 11.8 | step |
-| tune_down | at least 35 % | 31.1, missed | | | dac |
-| tune_up | at least 35 % | 82.2 | | | dac |
-| tune_step | at most 1.5 % | 0.57 | 0.58 | 0.55 | dac |
-| tau_match | at most 1.2 % sigma | 2.10 (30 samples), missed | | | mismatch |
-| reset_residual (own row) | -0.3 to 0.3 % | 0.39, missed | 0.23 | 0.39, missed | replica |
+| settled code | | 192 | 216 | 167 | calibrate |
+| cutoff, function_tt | 9.5 to 10.5 MHz | 9.97 | 9.67 | 9.88 | calibrate |
+| cutoff_uncalibrated (code 256) | reported | 11.47 MHz | 10.51 MHz | 12.15 MHz | calibrate |
+| passband | -1 to 1 dB | -0.68 | -0.77 | -0.35 | calibrate |
+| stopband | at least 38 dB | 41.0 | 42.3 | 39.6 | calibrate |
+| power | at most 3.6 mW | 2.21 | | | calibrate |
+| function | -1 to 1 dB | -0.69 | -0.80 | -0.29 | thd |
+| thd | at most -35 dBc | -36.9 | -34.5, missed | -36.0 | thd |
+| ripple | at least 30 dB | 35.5 | 31.4 | 39.3 | ripple |
+| stability | at most 15 % | 15.5, missed | 14.7 | 15.9, missed | step |
+| tune_down | at least 35 % | 59.3 | | | dac |
+| tune_up | at least 35 % | 64.0 | | | dac |
+| tune_step | at most 1.5 % | 1.20 | 1.22 | 1.16 | dac |
+| tau_match | at most 1.2 % sigma | 1.05 (30 samples) | | | mismatch |
 
-Power counts the analog blocks and the kit buffers. The co-simulated logic draws nothing in ngspice. The planted circuit fault (bit 7's steering gates exchanged in tune_dac) was caught by the tune_step row in the same run. Every row that is not met, and every part not yet built, is listed in signoff/pending.
+The project's own rows from the design reviews, same run:
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| reset_residual | -0.3 to 0.3 % | 0.06 | 0.02 | 0.05 | replica |
+| ct_step | -0.3 to 0.3 % | -4.34, missed | -3.85, missed | -4.83, missed | replica |
+| input_settling | -0.3 to 0.3 % | 0.04 | 0.04 | 0.03 | replica |
+| replica_droop | -0.3 to 0.3 % | 1.74, missed | 2.09, missed | 1.66, missed | replica_droop |
+| kickback | -0.3 to 0.3 % | 0 | 0 | 0 | strongarm |
+| headroom | at least 30 mV | 40.5 | 24.7, missed | 28.7, missed | gm_unit |
+| headroom_hot_low_supply (ss, 1.08 V, 85 C) | at least 30 mV | | 16.4, missed | | gm_unit |
+| cdu_headroom | at least 30 mV | 74.3 | 23.6, missed | -13.7, missed | cdu |
+| node_resistance_tt, node_resistance (node 2/3) | 100 at tt, 50 elsewhere | 104.9 | 81.1 | 104.6 | gm_unit |
+| node_resistance_cdu (node 1) | at least 100 | 221 | 243 | 171 | gm_unit |
+| phase_positive | at least -0.5 deg | -2.64, missed | -2.52, missed | -2.84, missed | gm_unit |
+| phase_negative | at least -0.5 deg | -0.54, missed | -0.49 | -0.62, missed | gm_unit |
+| bias_loop_overshoot, bias_loop_startup | 10 %, 1 mV | 0, 0.0002 | 0, -0.0003 | 0, 0.0000 | gm_bias_loop |
+| cdu_offset | -1 to 1 uA | 0.24 | -0.20 | 0.70 | cdu |
+| supply_transfer | at most 30 uS | 14.8 | 23.4 | 10.2 | supply |
+| range_low, range_high | 0.65, 1.54 | 0.41, 1.64 | | | dac |
+| mismatch_draw | at most 1 uV | 0 in all 30 samples | | | mismatch |
+
+Power counts the analog blocks and the kit buffers. The co-simulated logic draws nothing in ngspice. The planted circuit fault (bit 7's steering gates exchanged in tune_dac) was caught by the tune_step row in the same run. The crossings were run by hand and are in doc/crossings.md. Every row that is not met, and every part not yet built, is listed in signoff/pending.
 
 ## Set-up
 
