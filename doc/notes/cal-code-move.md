@@ -7,4 +7,4 @@ The decision and the next trial bit are now written on the same edge, the one th
 
 The logic testbench checks both: the code changes exactly once between trials (once more if bit 0 is rejected), and every int_r pulse starts at least three cycles after the last code change. The first-cut logic fails both checks on every target.
 
-Commands: `tests/logic/run.sh`, `signoff sim build/dev/replica.toml calibrate --corner tt`.
+Commands: `tests/logic/run.sh`, `signoff sim signoff/causal_trim.toml calibrate --corner tt`.

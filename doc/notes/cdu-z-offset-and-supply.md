@@ -17,7 +17,6 @@ After the fix at tt: offset 0.23 uA, both path gains 0.916, supply-to-z 1.6 uS, 
 At ss_cold the vcn generator's PMOS source has 24 mV past Vdsat and at ff_hot the PMOS input cascode is 14 mV short of saturation, against a 30 mV budget.
 
 ## Command
-CONFIG is a configuration that holds the cdu and supply benches.
 
-    signoff sim CONFIG cdu --corner tt --out build/dev/cdu -j 1
-    signoff sim CONFIG supply --corner tt --out build/dev/supply -j 1
+    signoff sim signoff/causal_trim.toml cdu --corner tt
+    signoff sim signoff/causal_trim.toml supply --corner tt

@@ -11,4 +11,4 @@ The offset is cut to 8 units (64 LSB). That is the least that holds the bottom s
 A linear DAC cannot put tt at mid-code and still reach 1.54 of the target at code 511, since the top can never be more than twice the mid-code current. With the exponent near 0.6 at the top, tt lands near code 180 to 205.
 
 ## Command
-    signoff sim signoff/causal_trim.toml dac --corner tt --out build/dev/dac -j 1
+    signoff sim signoff/causal_trim.toml dac --corner tt

@@ -11,7 +11,7 @@ The output sinks sat 14 mV inside triode and the folded sources 15 mV past Vdsat
 - A 1.5 um wide tail finger in the replica against 6 um in the unit left 6.7 uA of DC in every copy. Tail and replica fingers now have the same width.
 
 ```
-signoff sim build/dev/gm.toml gm_unit --corner tt --out build/dev/gm/r9tt -j 1
+signoff sim signoff/causal_trim.toml gm_unit --corner tt
 ```
 
 ## Tail headroom at the slowest crossing
@@ -32,7 +32,7 @@ With 20 kohm and 1 pF on every line and 2 pF on the loop node, the replica's sou
 - With 0.25 pF on each source line the residue fell to 0.8 %, but the calibrated cutoff rose from 10.74 to 11.08 MHz at tt, because the folding node's swing then moves each unit's own source gate at 10 MHz. The source line needs a faster loop (a larger replica) rather than a smaller capacitor. This is open.
 
 ```
-signoff sim build/dev/gm.toml gm_bias_loop --corner tt --out build/dev/gm/loop_tt4 -j 1
+signoff sim signoff/causal_trim.toml gm_bias_loop --corner tt
 ```
 
 ## Excess phase
