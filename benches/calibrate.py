@@ -9,11 +9,11 @@ T_STOP = 7.4e-6
 PHASES_AFTER_DONE = {"rst_cap": 1, "int_r": 0, "int_t": 0, "dump": 1, "rev": 0, "strobe": 0}
 
 TRAN = """
-.param t_rst={t_rst} itone=0 vrip=0 t_tone=1 t_rip=1
+.param clock_pulses=0 t_rst={t_rst} itone=0 vrip=0 t_tone=1 t_rip=1
 {stimulus}
 .control
 save v(rst_n) v(done) v(at_limit) {bits} i(vsup)
-tran 0.5n {t_stop}
+tran 0.5n {t_stop} 0 2n
 meas tran t_rst when v(rst_n)={half} rise=1
 meas tran t_done when v(done)={half} rise=1
 {bit_measures}
@@ -24,7 +24,7 @@ meas tran i_idle avg i(vsup) from={t_idle} to={t_end}
 """
 
 AC = """
-.param t_rst=0 itone=0 vrip=0 t_tone=1 t_rip=1
+.param clock_pulses=0 t_rst=0 itone=0 vrip=0 t_tone=1 t_rip=1
 {stimulus}
 {sources}
 .control

@@ -42,6 +42,8 @@ vcm_meas cr 0 dc 0 ac 1
 .csparam vdd_level={vdd}
 .control
 setplot const
+set code_source = vd
+let search_bits = 0
 let period = 50n
 op
 let tmp = v(tap_hi) - v(vcm)
@@ -71,15 +73,7 @@ let item = 0
 foreach pair 0 1 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 510 511
   setplot const
   let code = $pair
-  let bit = 0
-  while bit < 9
-    if floor(code / 2^bit) % 2
-      alter vd$&bit dc = $&vdd_level
-    else
-      alter vd$&bit dc = 0
-    end
-    let bit = bit + 1
-  end
+.include benches/code_search.inc
   alter vrp dc = $vhigh
   alter vrn dc = $vmid
   op

@@ -60,47 +60,11 @@ set probe = n.xdut.xcore.xgmr.xm2.nsg13_lv_nmos
 setplot const
 let draw_first = @$probe$delvto_field
 let draw_change = 0
+set code_source = vd_code
+let search_bits = 9
 let code = 0
-let bit = 8
-while bit ge 0
-  setplot const
-  let trial = code + 2^bit
-  let k = 0
-  while k < 9
-    if floor(trial / 2^k) % 2
-      alter vd_code$&k dc = $&vdd_level
-    else
-      alter vd_code$&k dc = 0
-    end
-    let k = k + 1
-  end
-  tran 0.2n 212n
-  meas tran q_end find v(xdut.q) at=205n
-  set q_value = "$&q_end"
-  setplot const
-  if $q_value lt vdd_level/2
-    let code = trial
-  end
-  let tmp = abs(@$probe$delvto_field - draw_first)
-  if tmp gt draw_change
-    let draw_change = tmp
-  end
-  echo "trial$&bit = $&trial"
-  let bit = bit - 1
-end
+.include benches/code_search.inc
 echo "code = $&code"
-
-* SETTLED CODE
-setplot const
-let k = 0
-while k < 9
-  if floor(code / 2^k) % 2
-    alter vd_code$&k dc = $&vdd_level
-  else
-    alter vd_code$&k dc = 0
-  end
-  let k = k + 1
-end
 
 * FILTER NODE OFFSETS FROM VCM
 op

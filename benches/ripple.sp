@@ -4,12 +4,24 @@
 .include design/cdcta_core.spice
 .include design/causal_trim.spice
 .include benches/cal_logic.inc
-.param t_rst=1.5u itone=20u vrip=20m t_tone=7u t_rip=11u
+.param clock_pulses=120 t_rst=1.5u itone=20u vrip=20m t_tone=7u t_rip=10u
 .include benches/stimulus.inc
 
+.csparam vdd_level={vdd}
 .control
-save i(vload)
-tran 0.5n 15u
+save i(vload) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(xdut.code8)
+tran 0.5n 13u 0 2n
+
+* SETTLED CODE, read before the tone
+let code = 0
+let k = 0
+while k < 9
+  meas tran level find v(xdut.code$&k) at=7u
+  let code = code + 2^k*(level gt vdd_level/2)
+  let k = k + 1
+end
+echo "code = $&code"
+
 let iout = i(vload)
 set wr_singlescale
 set wr_vecnames

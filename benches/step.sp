@@ -29,7 +29,8 @@ vd_done d_done 0 dc 0
 vd_at_limit d_at_limit 0 dc 0
 
 * NORTON INPUT, 5 UA STEP WITH A 200 PS EDGE
-istep 0 nin pwl(0 0 1u 0 1.0002u 5u)
+* The circuit starts from its operating point, so 0.3 us of flat base is enough.
+istep 0 nin pwl(0 0 0.3u 0 0.3002u 5u)
 rsrc nin 0 100k
 csrc nin 0 0.2p
 cblk nin iin 10n
@@ -48,25 +49,20 @@ xdut vdd 0 iin iout iref clk rst_n done at_limit clk_a rstn_a cmp_a
 .control
 save i(vload)
 setplot const
+set code_source = vd_code
+let search_bits = 0
 let worst = 0
-foreach code 0 256 511
+foreach step_code 0 256 511
   setplot const
-  let k = 0
-  while k < 9
-    if floor($code / 2^k) % 2
-      alter vd_code$&k dc = $&vdd_level
-    else
-      alter vd_code$&k dc = 0
-    end
-    let k = k + 1
-  end
-  tran 0.2n 2.5u
-  meas tran base avg i(vload) from=0.8u to=0.99u
-  meas tran peak max i(vload) from=1u to=2.3u
-  meas tran final avg i(vload) from=2.3u to=2.5u
+  let code = $step_code
+.include benches/code_search.inc
+  tran 0.2n 1.8u
+  meas tran base avg i(vload) from=0.1u to=0.29u
+  meas tran peak max i(vload) from=0.3u to=1.6u
+  meas tran final avg i(vload) from=1.6u to=1.8u
   let os = 100*(peak - final)/(final - base)
   set os_value = "$&os"
-  echo "overshoot_code$code = $os_value"
+  echo "overshoot_code$step_code = $os_value"
   setplot const
   if $os_value gt worst
     let worst = $os_value

@@ -2,7 +2,7 @@
 * INPUT PAIR
 xm1 vdd inp sa vss sg13_lv_nmos w=80u l=1u ng=16  ; unused drain straight to vdd saves a folded branch
 xm2 db inn sb vss sg13_lv_nmos w=80u l=1u ng=16
-xmr sa vdd sb vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmr sa sb vss rppd w=2u l=3u
 
 * TAILS, FOLLOW THE CODE
 xmta sa vbn vss vss sg13_lv_nmos w=24u l=1u ng=4
@@ -11,6 +11,6 @@ xmtb sb vbn vss vss sg13_lv_nmos w=24u l=1u ng=4
 * FOLDED OUTPUT, POSITIVE COPY, drawn as in gm_unit
 xmpb db vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
 xmcb out vcp db vdd sg13_lv_pmos w=32u l=0.35u ng=4
-xncb out vcn xb vss sg13_lv_nmos w=32u l=0.5u ng=8
+xncb out vcn xb vss sg13_lv_nmos w=64u l=0.5u ng=16
 xnsb xb vbs vss vss sg13_lv_nmos w=20u l=2u ng=4
 .ends gm_unit_pos

@@ -31,14 +31,14 @@ set i0 = "$&tmp"
 set vds_field = "[vds]"
 set vdss_field = "[vdss]"
 let worst = 1
-foreach dev xnr xdcn xdqn xncp xnca xnp1 xnp2 xnpc2 xnn1 xnn2 xnzc
+foreach dev xnr xnna xdcn xdqn xncp xnca xnp1 xnp2 xnpc2 xnn1 xnn2 xnzc
   let h = @n.xcdu.{$dev}.nsg13_lv_nmos$vds_field - @n.xcdu.{$dev}.nsg13_lv_nmos$vdss_field
   echo "headroom_$dev = $&h"
   if h lt worst
     let worst = h
   end
 end
-foreach dev xpr xpnr xpcn xdcp xdca xpsp xpspc xpsn xpsnc xpac xpa xpz xpzc
+foreach dev xpr xpnr xpna xpcn xdcp xdca xpsp xpspc xpsn xpsnc xpac xpa xpz xpzc
   let h = @n.xcdu.{$dev}.nsg13_lv_pmos$vds_field - @n.xcdu.{$dev}.nsg13_lv_pmos$vdss_field
   echo "headroom_$dev = $&h"
   if h lt worst
@@ -78,11 +78,15 @@ alter in acmag = 1
 ac lin 1 10meg 10meg
 let tmp = 180/pi*cph(i(vz))
 echo "phase_n_deg = $&tmp"
+let tmp = tmp - 180
+echo "excess_phase_n_deg = $&tmp"
 alter in acmag = 0
 alter ip acmag = 1
 ac lin 1 10meg 10meg
 let tmp = 180/pi*cph(-i(vz))
 echo "phase_p_deg = $&tmp"
+let tmp = tmp - 180
+echo "excess_phase_p_deg = $&tmp"
 alter ip acmag = 0
 alter vs_cdu acmag = 1
 ac lin 1 1meg 1meg

@@ -9,29 +9,23 @@ vdac_ref idac 0 dc 0.6
 
 * DAC CURRENT, SET BELOW TO THE CALIBRATED G OF THIS CORNER
 ibias vdd vbn dc 26u
-xgb vbn vbs vbp vcp vcn vcm vdd 0 gm_bias
+xgb vbn vbs vbp vcp vcn vcmb vdd 0 gm_bias
 xdvbp vdd vbp mim_x2
 xdvbn vbn 0 mim_x4
 xdvcp vdd vcp mim_x8
+xmvcp vdd vcp vdd vdd sg13_lv_pmos w=200u l=4u ng=40
 xdvcn vcn 0 mim_x8
 
-* OWN BIAS LINES OF EACH UNIT, AS IN THE CORE
-xrbna vbn vbna 0 rppd w=0.5u l=18u
-xcbna vbna 0 mim_x4
-xrbsa vbs vbsa 0 rppd w=0.5u l=36u
-xcbsa vbsa 0 mim_x8
-xrbpa vbp vbpa 0 rppd w=0.5u l=36u
-xcbpa vdd vbpa mim_x8
-xrbnb vbn vbnb 0 rppd w=0.5u l=18u
-xcbnb vbnb 0 mim_x4
-xrbsb vbs vbsb 0 rppd w=0.5u l=36u
-xcbsb vbsb 0 mim_x8
-xrbpb vbp vbpb 0 rppd w=0.5u l=36u
-xcbpb vdd vbpb mim_x8
+* OWN LINES OF EACH UNIT, AS IN THE CORE
+xvb vcm vcmb 0 gm_vcm_line
+xva vcm vcma 0 gm_vcm_line
+xvo vcm vcmo 0 gm_vcm_line
+xla vbn vbs vbp vbna vbsa vbpa vdd 0 gm_lines
+xlb vbn vbs vbp vbnb vbsb vbpb vdd 0 gm_lines
 
 * NODE 2 AND 3: A POSITIVE COPY AND A NEGATIVE COPY FROM ANOTHER INPUT
-xa vin vcm nab vbna vbsa vbpa vcp vcn vdd 0 gm_unit_pos
-xb vin2 vcm nab nb vbnb vbsb vbpb vcp vcn vdd 0 gm_unit
+xa vin vcma nab vbna vbsa vbpa vcp vcn vdd 0 gm_unit_pos
+xb vin2 vcmo nab nb vbnb vbsb vbpb vcp vcn vdd 0 gm_unit
 * NODE 4 AND THE OUTPUT: ONE POSITIVE COPY
 * NODE 1: THE CDU'S Z OUTPUT
 xcdu p n z icdu vdd 0 cdu
@@ -115,7 +109,7 @@ let tmp = 1e3*v(vcm)
 echo "vcm_mv = $&tmp"
 
 * HEADROOM, EVERY SATURATED DEVICE
-* xmr, xgp1, xgn1, xpq1 and xncq1 are triode by design. The fields go through
+* xgp1, xgn1, xpq1 and xncq1 are triode by design. The fields go through
 * variables, because a [ right after $dev indexes the variable.
 set vds_field = "[vds]"
 set vdss_field = "[vdss]"

@@ -105,20 +105,15 @@ set vhigh = "$&tmp"
 * CODE SEARCH ON THE REPLICA UNIT
 * Keeps the largest code whose replica gm stays at or below the target, as
 * the calibration does with its two reversed windows.
-let code = 0
-let trial_bit = 8
-while trial_bit ge 0
+set code_source = vd
+let search_bits = 0
+let kept = 0
+let search_bit = 8
+while search_bit ge 0
   setplot const
-  let trial = code + 2^trial_bit
-  let bit = 0
-  while bit < 9
-    if floor(trial / 2^bit) % 2
-      alter vd$&bit dc = $&vdd_level
-    else
-      alter vd$&bit dc = 0
-    end
-    let bit = bit + 1
-  end
+  let trial = kept + 2^search_bit
+  let code = trial
+  .include benches/code_search.inc
   alter vrp dc = $vhigh
   alter vrn dc = $vmid
   op
@@ -132,19 +127,12 @@ while trial_bit ge 0
   setplot const
   let g = (($i_fwd) - ($i_rev))/(2*$dvin)
   if g le g_target
-    let code = trial
+    let kept = trial
   end
-  let trial_bit = trial_bit - 1
+  let search_bit = search_bit - 1
 end
-let bit = 0
-while bit < 9
-  if floor(code / 2^bit) % 2
-    alter vd$&bit dc = $&vdd_level
-  else
-    alter vd$&bit dc = 0
-  end
-  let bit = bit + 1
-end
+let code = kept
+.include benches/code_search.inc
 alter vrp dc = $vmid
 alter vrn dc = $vmid
 echo "code = $&code"

@@ -12,3 +12,16 @@ A linear DAC cannot put tt at mid-code and still reach 1.54 of the target at cod
 
 ## Command
     signoff sim signoff/causal_trim.toml dac --corner tt
+
+## Full scale after the poly degeneration
+The degeneration is now an rppd resistor (see the note on the degeneration's even order). Its resistance no longer falls as the tail current pulls the sources down, so gm grows more slowly at the top of the range, and the old full scale reached only about 1.37 of the target at code 511 in a sweep of one unit's G against its DAC current. xns is now 9.5 um (LSB about 0.134 uA, 73 uA at code 511).
+
+| Figure (dac bench, tt) | xns 11 um | xns 9.5 um |
+|---|---|---|
+| gm_low_ratio | 0.570 | 0.507 |
+| gm_high_ratio | 1.809 | 1.693 |
+| step_max_pct | 1.07 | 1.10 |
+| tune_down_pct | 43.0 | 49.3 |
+| tune_up_pct | 80.9 | 69.3 |
+
+The block bench puts the calibrated DAC current at 29.2 uA at tt, which is near code 154. An rppd of 3.5 um instead of 3 um raised the tail current at the lowest-code crossing by only 4.6 % (38.4 against 36.7 uA) and took gm_high_ratio to 1.61, so it was not kept.

@@ -1,0 +1,16 @@
+# CDU excess phase
+
+The CDU's n path carries the feedback of gm1 and gm2 into node 1, so its phase at 10 MHz is part of every loop through that node. The cdu bench measures -2.85 degrees of excess phase on that path at tt (-3.30 at ss, 1.08 V, 85 C), with 0.2 pF on n for the two output copies and the wiring. The budget for a node-to-node path is 0.5 degree. The p path, which carries the input alone, lags 6.9 degrees.
+
+## Cause
+The pole at n is the diode's gm (0.58 mS at 45 uA) against the gate capacitance of xnn1 and xnn2 (16 by 1 um each) and the 0.2 pF of the copies. With the load removed the path lags 1.62 degrees, and with it 2.85. The 1 um length is there for gm/gds near 25, which holds the mirror gain and the z offset.
+
+## Attempts
+1. n mirror at 8 by 0.5 um (same W/L): -1.9 degrees, but the z offset rose from 0.23 to 1.62 uA at tt (2.03 at ff_hot, limit 1 uA) and gain_n fell to 0.89 against gain_p 0.92. Not kept.
+2. Class-A current doubled (xpsp and xpsn at 80 um): -2.0 degrees, but xpa and xpz lost their saturation (-23 mV at tt, -38 mV at ss_cold) and the supply transadmittance at z doubled. Keeping the density would need twice the width, which keeps the pole where it is. Not kept.
+
+At a fixed length and current density the pole frequency does not depend on the width, so the mirror alone cannot reach 0.5 degree without giving up gain or offset. The next attempt is a phase lead at the node instead: a series resistor with node 1's capacitor (about 340 ohm against 2.4 pF for 2.9 degrees at 10 MHz).
+
+## Command
+
+    signoff sim signoff/causal_trim.toml cdu --corner tt

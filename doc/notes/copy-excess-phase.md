@@ -1,0 +1,54 @@
+# Excess phase of the transconductor copies
+
+Each copy should pass the pair's current to its node with no lag of its own at 10 MHz. The budget is 0.5 degree a copy, because every degree raises the cutoff by about 3.2 % and the replica cannot see it.
+
+## What the block bench missed
+The gm_unit bench fed the second gate (inn) straight from the bias block's vcm. In the core every transconductor takes vcm through its own rppd and MIM filter, and that line moves with the unit's own signal. With the bench's units on the core's lines the same design reads -3.43 degrees on the positive copy and -1.40 on the negative copy at tt, against -2.64 and -0.54 with the stiff vcm. The bench now instances the core's line cells, so its figures hold for the core.
+
+## Cause
+We added an ideal 1 nF capacitor to one line of the positive copy at a time, and then removed capacitance from one node at a time, in a scratch deck built like the bench (tt, DAC current for G = 400 uS). Of the -3.43 degrees:
+
+| Share | Degrees | Path |
+|---|---|---|
+| own vcm line | 0.94 | the second device's Cgs carries the common-mode current of the source nodes into its gate line, about 2.3 % of the input on that line |
+| own source line (vbp) | 0.57 | the folding node's swing reaches the PMOS source gate through Cgd |
+| own tail line (vbn) | 0.53 | the source nodes' common-mode swing reaches the tail gates through Cgd |
+| cascode gate (vcp) | 0.20 | shared line, 1 pF |
+| the unit itself | 1.2 | the second source node and the folding node |
+
+The per-unit RC that isolates gm1 from gm4 for the stopband is what lets each unit pump its own lines. Above the RC corner the line is held only by its capacitor, so the coupling grows as the capacitor shrinks.
+
+## Fix
+- Each vcm line carries 9 pF of NMOS gate capacitance (200/4 um in 40 fingers) beside its MIM plate. The fingers are short, so the channel's RC stays out of the band.
+- vcp carries 9 pF of PMOS gate capacitance to vdd.
+- The source lines and the tail lines keep their MIM plates only. Gate capacitance there costs more than it gains (Attempts 2 and 3).
+- The degeneration is now poly (see the note on the degeneration's even order), which moved the phase by less than 0.1 degree.
+
+| Figure (gm_unit bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase_pos_deg, before | -3.43 | | |
+| phase_neg_deg, before | -1.40 | | |
+| phase_pos_deg, now | -2.55 | -2.42 | -2.75 |
+| phase_neg_deg, now | -0.94 | -0.88 | -1.04 |
+
+The step bench's overshoot fell from 15.5 to 11.6 % at tt, from 14.7 to 11.3 % at ss_cold and from 15.9 to 12.0 % at ff_hot (see the note on step overshoot at the top code), so the lag was the cause there.
+
+The lag that is left belongs to the unit itself and to the tail lines. Both rows stay open.
+
+```
+signoff sim signoff/causal_trim.toml gm_unit --corner tt
+```
+
+## Effect on the calibrated cutoff
+The replica cannot see the copies' lag, so removing lag lowers the filter's cutoff at a given G. At code 256 the uncalibrated cutoff at tt went from 11.47 MHz in the last sign-off run to 10.54 MHz with the first cut of this fix, before the DAC change. CR and CT had been set one plate short of the time-constant script to make up for the lag.
+
+With the replica switches and CR and CT as committed (31 plates), the calibrate bench now settles at code 127 and 8.95 MHz at tt, against the specification's 9.5 MHz. With an intermediate rework of the replica switches (still 31 plates), it settled at 10.46 MHz at tt (code 192), 9.65 MHz at ss_cold and 9.61 MHz at ff_hot. With the later rework and 32 plates on CR and CT it settles at 9.97 MHz at tt (code 169), 9.85 MHz at ss_cold (code 203), 10.28 MHz at ff_hot (code 152) and 10.03 MHz (code 112) with ss devices and bcs passives at -20 C. The cutoff's centring therefore depends on the replica's decision as it lands.
+
+```
+signoff sim signoff/causal_trim.toml calibrate --corner tt
+```
+
+## Attempts
+1. Capacitor from the input to the second source node (246 fF, two MIM plates) in gm_unit_pos. The positive copy went from -2.19 to -1.52 degrees at tt. Reaching -0.5 degree takes about 0.6 pF a unit, which loads nodes 1 and 2 and the replica input by about 0.4 pF each. In gm_unit the same capacitor lags the negative copy by 0.002 degree per fF, and a capacitor on the first source node that would restore it must be near 2 pF. Taken out.
+2. 4 pF of PMOS gate capacitance on each filter unit's source line. It gave 0.6 degree on the positive copy, and with it the step bench read 11.1 % at ff_hot. The extra capacitance loads the bias replica loop, so gmr's source line was still 27 % away from its final value 150 ns after a 10 % code step (7.3 % without it, gm_bias_loop bench). A four times longer line resistor brought that to 14.9 %, but the slow line then dragged the shared tail line and the tail current was 0.50 % off at the first window after the step to code 128 (tune_dac bench, tt). Taken out.
+3. Tail lines on mim_x16 instead of mim_x4. The positive copy gained 0.38 degree and the negative copy lost 0.35. The tail current was 3.5 to 4.1 % off at the first window. Taken out.
