@@ -10,46 +10,49 @@ iref -> bias -> vcm, ladder taps, vrst, vth     tune_dac <- code[8:0]     replic
 
 ## Results
 
-Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit 0c51dd3. Every figure is from the schematic, because no layout exists yet. That run ended SIGNOFF FAIL, because the thd and stability misses below were not yet listed in signoff/pending. They are now, and nothing else changed before this table was written.
+Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit 5b52af6 (SIGNOFF OPEN, 25.8 minutes on 8 cores). Every figure is from the schematic, because no layout exists yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | settle | at most 150 cycles | 98 | 98 | 98 | calibrate |
-| settled code | | 192 | 216 | 167 | calibrate |
-| cutoff, function_tt | 9.5 to 10.5 MHz | 9.97 | 9.67 | 9.88 | calibrate |
-| cutoff_uncalibrated (code 256) | reported | 11.47 MHz | 10.51 MHz | 12.15 MHz | calibrate |
-| passband | -1 to 1 dB | -0.68 | -0.77 | -0.35 | calibrate |
-| stopband | at least 38 dB | 41.0 | 42.3 | 39.6 | calibrate |
-| power | at most 3.6 mW | 2.21 | | | calibrate |
-| function | -1 to 1 dB | -0.69 | -0.80 | -0.29 | thd |
-| thd | at most -35 dBc | -36.9 | -34.5, missed | -36.0 | thd |
-| ripple | at least 30 dB | 35.5 | 31.4 | 39.3 | ripple |
-| stability | at most 15 % | 15.5, missed | 14.7 | 15.9, missed | step |
-| tune_down | at least 35 % | 59.3 | | | dac |
+| settled code | | 169 | 203 | 152 | calibrate |
+| cutoff, function_tt | 9.5 to 10.5 MHz | 9.97 | 9.85 | 10.28 | calibrate |
+| cutoff_uncalibrated (code 256) | reported | 11.67 MHz | 10.73 MHz | 12.66 MHz | calibrate |
+| passband | -1 to 1 dB | -0.80 | -0.90 | -0.50 | calibrate |
+| stopband | at least 38 dB | 48.3 | 48.7 | 45.6 | calibrate |
+| power | at most 3.6 mW | 2.51 | | | calibrate |
+| function | -1 to 1 dB | -0.81 | -0.92 | -0.43 | thd |
+| thd | at most -35 dBc | -42.1 | -40.7 | -40.1 | thd |
+| ripple | at least 30 dB | 39.5 | 34.7 | 44.1 | ripple |
+| stability | at most 15 % | 11.6 | 11.3 | 12.0 | step |
+| tune_down | at least 35 % | 50.9 | | | dac |
 | tune_up | at least 35 % | 64.0 | | | dac |
-| tune_step | at most 1.5 % | 1.20 | 1.22 | 1.16 | dac |
-| tau_match | at most 1.2 % sigma | 1.05 (30 samples) | | | mismatch |
+| tune_step | at most 1.5 % | 1.10 | 1.12 | 1.08 | dac |
+| tau_match | at most 1.2 % sigma | 0.94 (30 samples) | | | mismatch |
 
 The project's own rows from the design reviews, same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| reset_residual | -0.3 to 0.3 % | 0.06 | 0.02 | 0.05 | replica |
-| ct_step | -0.3 to 0.3 % | -4.34, missed | -3.85, missed | -4.83, missed | replica |
-| input_settling | -0.3 to 0.3 % | 0.04 | 0.04 | 0.03 | replica |
-| replica_droop | -0.3 to 0.3 % | 1.74, missed | 2.09, missed | 1.66, missed | replica_droop |
+| reset_residual | -0.3 to 0.3 % | 0.05 | -0.01 | 0.04 | replica |
+| ct_step | -0.3 to 0.3 % | -0.05 | -0.26 | 0.24 | replica |
+| input_settling | -0.3 to 0.3 % | -0.07 | -0.01 | -0.16 | replica |
+| replica_droop | -0.3 to 0.3 % | 1.50, missed | 1.79, missed | 1.40, missed | replica_droop |
 | kickback | -0.3 to 0.3 % | 0 | 0 | 0 | strongarm |
-| headroom | at least 30 mV | 40.5 | 24.7, missed | 28.7, missed | gm_unit |
-| headroom_hot_low_supply (ss, 1.08 V, 85 C) | at least 30 mV | | 16.4, missed | | gm_unit |
-| cdu_headroom | at least 30 mV | 74.3 | 23.6, missed | -13.7, missed | cdu |
-| node_resistance_tt, node_resistance (node 2/3) | 100 at tt, 50 elsewhere | 104.9 | 81.1 | 104.6 | gm_unit |
-| node_resistance_cdu (node 1) | at least 100 | 221 | 243 | 171 | gm_unit |
-| phase_positive | at least -0.5 deg | -2.64, missed | -2.52, missed | -2.84, missed | gm_unit |
-| phase_negative | at least -0.5 deg | -0.54, missed | -0.49 | -0.62, missed | gm_unit |
-| bias_loop_overshoot, bias_loop_startup | 10 %, 1 mV | 0, 0.0002 | 0, -0.0003 | 0, 0.0000 | gm_bias_loop |
-| cdu_offset | -1 to 1 uA | 0.24 | -0.20 | 0.70 | cdu |
-| supply_transfer | at most 30 uS | 14.8 | 23.4 | 10.2 | supply |
-| range_low, range_high | 0.65, 1.54 | 0.41, 1.64 | | | dac |
+| headroom | at least 30 mV | 41.8 | 30.6 | 31.5 | gm_unit |
+| headroom_hot_low_supply (ss, 1.08 V, 85 C) | at least 30 mV | | 17.3, missed | | gm_unit |
+| cdu_headroom | at least 30 mV | 52.6 | 32.8 | 33.5 | cdu |
+| cdu_headroom_hot_low_supply (ss, 1.08 V, 85 C) | at least 30 mV | | 45.1 | | cdu |
+| node_resistance_tt, node_resistance (node 2/3) | 100 at tt, 50 elsewhere | 103.3 | 78.6 | 106.2 | gm_unit |
+| node_resistance_cdu (node 1) | at least 100 | 221 | 251 | 173 | gm_unit |
+| phase_positive | at least -0.5 deg | -2.55, missed | -2.42, missed | -2.75, missed | gm_unit |
+| phase_negative | at least -0.5 deg | -0.94, missed | -0.88, missed | -1.04, missed | gm_unit |
+| cdu_phase | at least -0.5 deg | -2.85, missed | -2.60, missed | -3.25, missed | cdu |
+| bias_loop_overshoot, bias_loop_startup | 10 %, 1 mV | 0.10, 0.0004 | 0, 0.0042 | 0.25, 0.0005 | gm_bias_loop |
+| cdu_offset | -1 to 1 uA | 0.23 | -0.20 | 0.66 | cdu |
+| tail_settling | at most 0.5 % | 0.09 | 0.11 | 0.12 | tune_dac |
+| supply_transfer | at most 30 uS | 8.95 | 15.0 | 5.55 | supply |
+| range_low, range_high | 0.65, 1.54 | 0.49, 1.64 | | | dac |
 | mismatch_draw | at most 1 uV | 0 in all 30 samples | | | mismatch |
 
 Power counts the analog blocks and the kit buffers. The co-simulated logic draws nothing in ngspice. The planted circuit fault (bit 7's steering gates exchanged in tune_dac) was caught by the tune_step row in the same run. The crossings were run by hand and are in doc/crossings.md. Every row that is not met, and every part not yet built, is listed in signoff/pending.

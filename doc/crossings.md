@@ -11,40 +11,44 @@ The three sign-off corners leave out the combinations where the calibrated code 
 
 ## Results
 
-Schematic, one run each of BENCH = calibrate, thd, gm_unit, cdu, replica, strongarm, gm_bias_loop and dac, on the design as committed with this table. A miss is marked with its budget.
+Schematic, one run each of BENCH = calibrate, thd, gm_unit, cdu, replica, replica_droop, strongarm, gm_bias_loop, dac and tune_dac, on commit 5b52af6 (the sign-off run of that commit gives the corners). A miss is marked with its budget.
 
 | Figure | Bench | ss 1.08 V 85 C | ff 1.08 V 85 C | ss bcs -20 C | ff wcs 85 C |
 |---|---|---|---|---|---|
-| settled code | calibrate | 415 | 204 | 127 | 263 |
-| cutoff (MHz) | calibrate | 9.68 | 9.99 | 9.34, missed (9.5) | 9.85 |
-| passband (dB) | calibrate | -1.00 | -0.51 | -0.77 | -0.33 |
-| stopband (dB) | calibrate | 42.1 | 39.2 | 40.5 | 41.7 |
-| power (mW) | calibrate | 2.56 | 2.10 | 1.66 | 2.88 |
-| THD (dBc) | thd | -44.8 | -36.4 | -25.0, missed (-35) | -39.6 |
-| tone gain (dB) | thd | -1.00 | -0.44 | -0.86 | -0.26 |
-| headroom, transconductors (mV) | gm_unit | 16.4, missed (30) | 33.6 | 25.2, missed (30) | 21.2, missed (30) |
-| headroom, CDU (mV) | cdu | -47.0, missed (30) | 3.0, missed (30) | 23.6, missed (30) | -13.7, missed (30) |
-| z offset (uA) | cdu | -0.10 | 0.34 | -0.13 | 0.60 |
-| G R node 2/3 | gm_unit | 59 | 83 | 77 | 128 |
-| G R node 4 | gm_unit | 120 | 167 | 155 | 259 |
-| G R node 1 | gm_unit | 225 | 165 | 198 | 227 |
-| phase, positive copy (deg) | gm_unit | -3.11, missed (-0.5) | -3.02, missed | -2.62, missed | -2.74, missed |
-| phase, negative copy (deg) | gm_unit | -0.49 | -0.68, missed (-0.5) | -0.54, missed | -0.55, missed |
-| reset residual (%) | replica | 0.04 | 0.05 | -0.10 | 0.02 |
-| CT step (%) | replica | -4.31, missed (0.3) | -5.11, missed | -4.12, missed | -4.58, missed |
-| input settling (%) | replica | 0.05 | 0.04 | 0.05 | 0.02 |
+| settled code | calibrate | 384 | 167 | 112 | 271 |
+| cutoff (MHz) | calibrate | 10.21 | 10.23 | 10.03 | 10.05 |
+| passband (dB) | calibrate | -1.29, missed (-1) | -0.65 | -0.85 | -0.56 |
+| stopband (dB) | calibrate | 48.0 | 45.8 | 47.4 | 46.8 |
+| power (mW) | calibrate | 3.01 | 2.34 | 1.87 | 3.49 |
+| THD (dBc) | thd | -42.8 | -39.0 | -33.8, missed (-35) | -43.6 |
+| tone gain (dB) | thd | -1.32, missed (-1) | -0.58 | -0.87 | -0.51 |
+| headroom, transconductors (mV) | gm_unit | 17.3, missed (30) | 28.0, missed (30) | 27.9, missed (30) | 17.5, missed (30) |
+| headroom, CDU (mV) | cdu | 45.1 | 45.7 | 33.5 | 33.5 |
+| z offset (uA) | cdu | -0.10 | 0.32 | -0.13 | 0.57 |
+| G R node 2/3 | gm_unit | 59 | 84 | 76 | 126 |
+| G R node 4 | gm_unit | 120 | 169 | 154 | 254 |
+| G R node 1 | gm_unit | 234 | 169 | 204 | 227 |
+| phase, positive copy (deg) | gm_unit | -2.81, missed (-0.5) | -2.85, missed | -2.53, missed | -2.65, missed |
+| phase, negative copy (deg) | gm_unit | -1.05, missed (-0.5) | -1.12, missed | -0.90, missed | -1.01, missed |
+| phase, CDU n path (deg) | cdu | -3.33, missed (-0.5) | -3.28, missed | -2.60, missed | -3.25, missed |
+| reset residual (%) | replica | 0.04 | 0.05 | -0.11 | 0.02 |
+| CT step (%) | replica | -0.22 | -0.05 | -0.08 | -0.06 |
+| input settling (%) | replica | -0.09 | -0.12 | 0.01 | -0.19 |
+| droop shift (%) | replica_droop | 2.32, missed (0.3) | 1.88, missed | 1.68, missed | 1.40, missed |
 | kickback (%) | strongarm | 0 | 0 | 0 | 0 |
 | decision time (ns) | strongarm | 8.1 | 5.7 | 6.9 | 5.4 |
-| bias loop overshoot (%) | gm_bias_loop | 0 | 0 | 0 | 0 |
-| gm at code 0 / target | dac | 0.29 | 0.40 | 0.45 | 0.36 |
-| gm at code 511 / target | dac | 1.11 | 1.54 | 1.88 | 1.37 |
-| largest gm step (%) | dac | 1.13 | 1.15 | 1.24 | 1.15 |
+| bias loop overshoot (%) | gm_bias_loop | 0.03 | 0.32 | 0.23 | 0.02 |
+| gm at code 0 / target | dac | 0.37 | 0.49 | 0.55 | 0.43 |
+| gm at code 511 / target | dac | 1.25 | 1.69 | 1.95 | 1.36 |
+| largest gm step (%) | dac | 1.09 | 1.10 | 1.15 | 1.06 |
+| tail error at the first window (%) | tune_dac | 0.45 | 0.14 | 0.04 | 0.35 |
 
 ## Misses
 
-- THD at ss devices with bcs passives is -25.0 dBc. The code is lowest there (127) and each tail carries 34 uA, so a 20 uA peak drives the pairs far out of their linear range. The output branches no longer limit it. The tail current at the calibrated gm must rise, which means a larger degeneration for the same gm. It is listed in signoff/pending.
-- The cutoff at the same crossing is 9.34 MHz. The spread of the calibrated cutoff over corners and crossings (9.34 to 9.99 MHz) is not explained yet. The replica's CT step and droop, which are listed, are the first suspects.
-- Headroom, excess phase and the CT step miss here as they do at the sign-off corners, by more at ss 1.08 V 85 C. They are listed through their own rows.
-- At ss 1.08 V 85 C the code reaches 415, and the range left above it is 1.11 of the target gm.
+- At ss 1.08 V 85 C the code is 384 and the passband reads -1.29 dB, with the tone gain at -1.32 dB. G R of nodes 2 and 3 falls to 59 there, and the copies lag most. This is the case that the design review's finding 19 named, and it is worse than the -1.00 dB of the first crossing run, which had the triode degeneration.
+- THD at ss devices with bcs passives is -33.8 dBc at code 112. The poly degeneration took it from -25.0 dBc, and a second harmonic near -36 dBc remains that has not been traced.
+- The transconductors' headroom misses at all four crossings: the vcp generator's sink at ss 1.08 V 85 C, gm_bias's replica cascode (xrc) with wcs passives at 85 C, and its source (xrp) at ff 1.08 V 85 C and ss bcs -20 C.
+- The copies' and the CDU's excess phase and the replica droop miss here as at the sign-off corners. They are listed through their own rows.
+- At ss 1.08 V 85 C the range left above the code is 1.25 of the target gm, and the tail error at the first window is 0.45 % against 0.5 %.
 
-None of these crossings is a row in CI yet. The passive crossings cannot be, because a row reaches only the supply and temperature of a sign-off corner.
+The supply and temperature crossing at ss 1.08 V 85 C is a row in CI for the two headroom figures. The passive crossings cannot be, because a row reaches only the supply and temperature of a sign-off corner.

@@ -13,7 +13,7 @@ Eleven codes are about 3.5 % of transconductance. With the tone at code 181 the 
 Not established. A bench trial starts from a settled operating point with the capacitors already reset. The logic's trial follows the previous one after three cycles of reset and carries the tuning bias and the replica's state from it. A tuning bias that has not settled from the previous code, or a reset that leaves charge from the previous trial, would shift the logic's decisions by this much.
 
 ## Fix
-Open. The thd and ripple benches keep the logic's calibration for this reason. The mismatch row is a sigma over samples, so a shift common to every sample does not enter it, but its per-sample error is taken at the bench search's code and not at the logic's.
+On commit 5b52af6 the two agree. The mismatch bench's search without mismatch samples walks 256 no, 128 yes, 192 no, 160 yes, 176 no, 168 yes, 172 no, 170 no, 169 yes and settles at 169 at tt. cal_sar.sv walks the same nine trials to the same code in the calibrate bench of the sign-off run. Between the two commits the tail lines were made to settle within the three cycles before the CR window (0.09 % at tt against 0.87 %, row tail_settling), which fits the first suspect, but the old disagreement was not rerun with only that change, so the cause is not proven.
 
 ## Command
-`signoff sim signoff/causal_trim.toml calibrate --corner tt` prints the logic's walk and code. The bench-source search was a development copy of the thd bench, run once at tt on the same netlist and not kept.
+`signoff sim signoff/causal_trim.toml calibrate --corner tt` prints the logic's walk and code, and `signoff sim signoff/causal_trim.toml mismatch --corner tt --samples 0` runs the bench search without mismatch. The bench-source search was a development copy of the thd bench, run once at tt on the same netlist and not kept.
