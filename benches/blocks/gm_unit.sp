@@ -209,5 +209,10 @@ alter vin2 acmag = 1
 ac lin 1 10meg 10meg
 let tmp = 180/pi*cph(i(vab)) - 180
 echo "phase_neg_deg = $&tmp"
+
+* NEGATIVE AGAINST POSITIVE COPY OF ONE UNIT, WELL BELOW THE BAND
+ac lin 1 100k 100k
+let tmp = 100*(mag(i(vab))/mag(i(vbo)) - 1)
+echo "copy_asymmetry_pct = $&tmp"
 .endc
 .end

@@ -45,7 +45,7 @@ Schematic, one run each of BENCH = calibrate, thd, gm_unit, cdu, replica, replic
 
 ## Misses
 
-- At ss 1.08 V 85 C the code is 384 and the passband reads -1.29 dB, with the tone gain at -1.32 dB. G R of nodes 2 and 3 falls to 59 there, and the copies lag most. This is the case that the design review's finding 19 named, and it is worse than the -1.00 dB of the first crossing run, which had the triode degeneration. The loss is the filter's DC gain, and it grows with the code: an .ac at held codes gives -1.07, -1.32 and -1.91 dB at 10 kHz for codes 256, 384 and 511 (development deck, not kept). The node G R of 59 and 120 account for about 0.2 dB and the CDU's path ratio for 0.07 dB, so most of it is still unexplained. The ratio of gm4's two outputs and the tails' output resistance near the top of the range are the first suspects.
+- At ss 1.08 V 85 C the code is 384 and the passband reads -1.29 dB, with the tone gain at -1.32 dB. G R of nodes 2 and 3 falls to 59 there, and the copies lag most. This is the case that the design review's finding 19 named, and it is worse than the -1.00 dB of the first crossing run, which had the triode degeneration. The loss is the filter's DC gain, and it grows with the code: an .ac at held codes gives -1.07, -1.32 and -1.91 dB at 10 kHz for codes 256, 384 and 511 (development deck, not kept). The node G R of 59 and 120 account for about 0.2 dB and the CDU's path ratio for 0.07 dB. Most of the rest is gm4's feedback output, which is 8.7, 11.7 and 18.9 % stronger than its forward output at those codes (see the note on the copy asymmetry, row copy_asymmetry).
 - THD at ss devices with bcs passives is -33.8 dBc at code 112. The poly degeneration took it from -25.0 dBc, and a second harmonic near -36 dBc remains that has not been traced.
 - The transconductors' headroom misses at all four crossings: the vcp generator's sink at ss 1.08 V 85 C, gm_bias's replica cascode (xrc) with wcs passives at 85 C, and its source (xrp) at ff 1.08 V 85 C and ss bcs -20 C.
 - The copies' and the CDU's excess phase and the replica droop miss here as at the sign-off corners. They are listed through their own rows.
