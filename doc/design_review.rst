@@ -147,4 +147,4 @@ Cases found while closing the corners
      - a note of its own; row tail_settling; the calibrate and thd benches keep the logic's calibration
    * - Passband -0.80 dB at tt and -1.29 dB at ss 1.08 V 85 C, falling with the code
      - a negative unit's feedback output is 7 to 10 % stronger than its forward output, because the tails turn the sources' common mode into current of one sign in both devices; longer tails gave 6.4 %
-     - row copy_asymmetry on the gm_unit block bench (7.07 % at tt in a development run), listed
+     - row copy_asymmetry on the gm_unit block bench (7.05 to 7.27 % in the sign-off run of commit b166dca), listed

@@ -10,7 +10,7 @@ iref -> bias -> vcm, ladder taps, vrst, vth     tune_dac <- code[8:0]     replic
 
 ## Results
 
-Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit 5b52af6 (SIGNOFF OPEN, 25.8 minutes on 8 cores). Every figure is from the schematic, because no layout exists yet.
+Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit b166dca (SIGNOFF OPEN, 23.2 minutes on 8 cores). Every figure is from the schematic, because no layout exists yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -47,6 +47,7 @@ The project's own rows from the design reviews, same run:
 | node_resistance_cdu (node 1) | at least 100 | 221 | 251 | 173 | gm_unit |
 | phase_positive | at least -0.5 deg | -2.55, missed | -2.42, missed | -2.75, missed | gm_unit |
 | phase_negative | at least -0.5 deg | -0.94, missed | -0.88, missed | -1.04, missed | gm_unit |
+| copy_asymmetry | -2 to 2 % | 7.07, missed | 7.05, missed | 7.27, missed | gm_unit |
 | cdu_phase | at least -0.5 deg | -2.85, missed | -2.60, missed | -3.25, missed | cdu |
 | bias_loop_overshoot, bias_loop_startup | 10 %, 1 mV | 0.10, 0.0004 | 0, 0.0042 | 0.25, 0.0005 | gm_bias_loop |
 | cdu_offset | -1 to 1 uA | 0.23 | -0.20 | 0.66 | cdu |
