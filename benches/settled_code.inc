@@ -1,0 +1,9 @@
+* SETTLED CODE, read from the logic's outputs at 7 us, before the tone
+let code = 0
+let k = 0
+while k < 9
+  meas tran level find v(xdut.code$&k) at=7u
+  let code = code + 2^k*(level gt vdd_level/2)
+  let k = k + 1
+end
+echo "code = $&code"
