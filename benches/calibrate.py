@@ -1,7 +1,8 @@
-import os
+import math
 import sys
 
-from spicerun import BenchError, code_from_bits, cycles, deck, measures, run, environment
+import core_nodes
+from spicerun import BenchError, code_from_bits, cycles, deck, environment, levels, measures, run
 
 PERIOD = 50e-9
 T_RST = 1.5e-6
@@ -38,13 +39,34 @@ meas ac f3_uncal when hn=-3.0103 fall=1
 ac dec 50 100k 100meg
 let hdb = db(i(vload))
 meas ac g1 find hdb at=1meg
+meas ac g5 find hdb at=5meg
+meas ac g20 find hdb at=20meg
 meas ac g40 find hdb at=40meg
 let hn = hdb - g1
 meas ac f3 when hn=-3.0103 fall=1
+let phase = cph(i(vload))
+meas ac phase_100k find phase at=100k
+meas ac phase_200k find phase at=200k
 .endc
 """
 
 RESET_CODE = 256
+CUTOFF = 10e6
+BUTTERWORTH_A1 = 2.613126
+PHASES_NODES = {"rst_cap": 0, "int_r": 0, "int_t": 0, "dump": 1, "rev": 0, "strobe": 0}
+
+NODES = """
+vsup vdd 0 dc {vdd}
+iref vdd iref 10u
+vclk clk 0 dc 0
+vrstn rst_n 0 dc 0
+rsrc nin 0 100k
+csrc nin 0 0.2p
+cblk nin iin 10n
+{sources}
+{instance}
+{control}
+"""
 
 
 def bit_names():
@@ -77,6 +99,23 @@ def ac_deck(vdd, stimulus, code):
     return deck("* calibrate: response at the reset code and at the settled code", body, logic=False)
 
 
+def nodes_deck(vdd, code):
+    upper = levels()
+    core, top = "design/cdcta_core.spice", "design/causal_trim.spice"
+    counts = core_nodes.plates(upper[core])
+    opened = core_nodes.open_core(upper[core], upper[top])
+    del upper[top]
+    upper[core] = opened
+    body = NODES.format(vdd=vdd, sources=core_nodes.sources(vdd, code, PHASES_NODES),
+                        instance=core_nodes.instance(opened), control=core_nodes.control(vdd, code, PERIOD))
+    return deck("* calibrate: node admittances, capacitor loads and replica G at the settled code",
+                body, logic=False, upper=upper), counts
+
+
+def butterworth_db(frequency):
+    return -10 * math.log10(1 + (frequency / CUTOFF) ** 8)
+
+
 def main():
     vdd = float(environment("SIGNOFF_VDD"))
     stimulus = open("benches/stimulus.inc").read()
@@ -90,7 +129,15 @@ def main():
             print(line)
 
     log = run("calibrate_ac", ac_deck(vdd, stimulus, code))
-    response = measures(log, ["g1_uncal", "f3_uncal", "g1", "g40", "f3"])
+    response = measures(log, ["g1_uncal", "f3_uncal", "g1", "g5", "g20", "g40", "f3", "phase_100k", "phase_200k"])
+    delay = -(response["phase_200k"] - response["phase_100k"]) / (2 * math.pi * 100e3)
+
+    text, counts = nodes_deck(vdd, code)
+    log = run("calibrate_nodes", text)
+    names = ["c_plate", "c_cr_load", "c_ct_load", "g_replica", "ladder", "step"]
+    names += [f"y_{into}_{driven}_{int(f / 1e3)}k_{part}" for into in core_nodes.HELD
+              for driven in core_nodes.NODES for f in core_nodes.FREQUENCIES for part in ("re", "im")]
+    terms = core_nodes.figures(measures(log, names), counts, PERIOD, CUTOFF)
 
     print(f"code = {code}")
     print(f"at_limit = {int(values['at_limit_v'] > vdd / 2)}")
@@ -100,6 +147,12 @@ def main():
     print(f"gain_1mhz_db = {response['g1']:.4f}")
     print(f"atten_40mhz_db = {response['g1'] - response['g40']:.4f}")
     print(f"power_mw = {-values['i_idle'] * vdd * 1e3:.4f}")
+    print(f"shape_5mhz_db = {response['g5'] - response['g1'] - butterworth_db(5e6):.4f}")
+    print(f"shape_20mhz_db = {response['g20'] - response['g1'] - butterworth_db(20e6):.4f}")
+    print(f"group_delay_ns = {delay * 1e9:.3f}")
+    print(f"group_delay_error_pct = {100 * (delay * 2 * math.pi * CUTOFF / BUTTERWORTH_A1 - 1):.3f}")
+    for name, value in terms.items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

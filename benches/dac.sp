@@ -5,7 +5,7 @@
 
 vsup vdd 0 dc {vdd}
 iref vdd iref 10u
-xbias iref vcm tap_hi vrst vth idac icdu vbs vdd 0 bias
+xbias iref vcm tap_hi tap_lo vrst vth idac icdu vbs vdd 0 bias
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idac ibias vdd 0 tune_dac
 xcore 0 iout vcm ibias vbs icdu rep_inp rep_inn rep_out cr ct vdd vdd 0 cdcta_core
 rload iout vload 1k
@@ -33,7 +33,6 @@ vd8 d8 0 dc 0
 
 * REPLICA INPUTS SET TO THE SIMULATED TAPS, OUTPUT HELD MID-WINDOW
 vrp rep_inp 0 dc 0.5
-vrn rep_inn 0 dc 0.5
 vro rep_out 0 dc 0.45
 
 * CR ALONE, FOR ITS SIMULATED CAPACITANCE
@@ -46,7 +45,11 @@ set code_source = vd
 let search_bits = 0
 let period = 50n
 op
-let tmp = v(tap_hi) - v(vcm)
+let tmp = v(tap_hi)
+set vhigh = "$&tmp"
+let tmp = v(tap_lo)
+set vlow = "$&tmp"
+let tmp = (v(tap_hi) - v(tap_lo))/2
 set dvin = "$&tmp"
 let tmp = v(vth) - v(vrst)
 set dvr = "$&tmp"
@@ -60,8 +63,6 @@ set cr_f = "$&tmp"
 setplot const
 let g_target = $dvr*$cr_f/(2*$dvin*period)
 alter vro dc = $vout
-let tmp = $vmid + $dvin
-set vhigh = "$&tmp"
 let tmp = 1e3*$dvin
 echo "dvin_mv = $&tmp"
 let tmp = 1e12*$cr_f
@@ -74,18 +75,7 @@ foreach pair 0 1 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 510 511
   setplot const
   let code = $pair
 .include benches/code_search.inc
-  alter vrp dc = $vhigh
-  alter vrn dc = $vmid
-  op
-  let tmp = i(vro)
-  set i_fwd = "$&tmp"
-  alter vrp dc = $vmid
-  alter vrn dc = $vhigh
-  op
-  let tmp = i(vro)
-  set i_rev = "$&tmp"
-  setplot const
-  let g = (($i_fwd) - ($i_rev))/(2*$dvin)
+.include benches/replica_g.inc
   if code eq 0
     let g_low = g
   end

@@ -30,13 +30,19 @@ def text(path, root):
     return Path(root, path).read_text().replace("$ROOT", str(root))
 
 
-def deck(title, body, logic=True, root=None):
-    """A deck with the tool's models and cells, the upper levels, and body."""
+def levels(root=None):
+    """The upper levels' netlists by path, as the decks include them."""
+    root = root or os.getcwd()
+    return {level: text(level, root) for level in LEVELS}
+
+
+def deck(title, body, logic=True, root=None, upper=None):
+    """A deck with the tool's models and cells, the upper levels (or upper in their place), and body."""
     root = root or os.getcwd()
     parts = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
     stdcells = Path(environment("PDK_ROOT"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     parts.append(f".include {stdcells}")
-    parts += [text(level, root) for level in LEVELS]
+    parts += list(upper.values()) if upper is not None else list(levels(root).values())
     if logic:
         parts.append(text(LOGIC, root))
     parts.append(body)

@@ -1,4 +1,4 @@
-.subckt bias iref vcm tap_hi vrst vth idac icdu vbs vdd vss
+.subckt bias iref vcm tap_hi tap_lo vrst vth idac icdu vbs vdd vss
 * CASCODE MIRROR FROM IREF
 xnb vbs vbs vss vss sg13_lv_nmos w=4u l=2u             ; 10 uA, long L for matching
 * The gate line is also the transconductors' sink line, because a line from a
@@ -56,5 +56,5 @@ xrtr3 rtr2 rtr3 vss rppd w=1u l=9u
 xrtr4 rtr3 vss vss rppd w=1u l=6.6u
 
 * REPLICA REFERENCES
-xref pm vbs iref vga vcm tap_hi vrst vth vdd vss replica_ref
+xref pm vbs iref vga vcm tap_hi tap_lo vrst vth vdd vss replica_ref
 .ends bias

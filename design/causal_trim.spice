@@ -2,12 +2,12 @@
 + d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8
 + d_rst_cap d_int_r d_int_t d_dump d_rev d_strobe d_done d_at_limit
 * REFERENCES
-xbias iref vcm tap_hi vrst vth idac icdu vbs vdd vss bias
+xbias iref vcm tap_hi tap_lo vrst vth idac icdu vbs vdd vss bias
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idac ibias vdd vss tune_dac
 
 * FILTER AND REPLICA
 xcore iin iout vcm ibias vbs icdu rep_inp rep_inn rep_out cr ct vdd vdd vss cdcta_core
-xsw tap_hi vcm rep_inp rep_inn rep_out cr ct vrst vrst vth rst_cap int_r int_t dmp rev vdd vss replica_sw
+xsw tap_hi tap_lo rep_inp rep_out cr ct vrst vrst vth rst_cap int_r int_t dmp rev vdd vss replica_sw
 xcmp cr ct strobe q qb vdd vss strongarm
 
 * LOGIC INTERFACE, kit buffers on the shared vdd

@@ -43,11 +43,13 @@ xctd ct vss mim_x2
 xcte ct vss mim_x2
 
 * OWN LINES OF EACH TRANSCONDUCTOR, gmr's as the filter's
+* rep_inn is gmr's own vcm line, brought out for the benches only.
 xv1 vcm vcm1 vss gm_vcm_line
 xv2 vcm vcm2 vss gm_vcm_line
 xv3 vcm vcm3 vss gm_vcm_line
 xv4 vcm vcm4 vss gm_vcm_line
 xvb vcm vcmb vss gm_vcm_line
+xvr vcm rep_inn vss gm_vcm_line
 xl1 ibias vbs vbp vbn1 vbs1 vbp1 vdd vss gm_lines
 xl2 ibias vbs vbp vbn2 vbs2 vbp2 vdd vss gm_lines
 xl3 ibias vbs vbp vbn3 vbs3 vbp3 vdd vss gm_lines

@@ -1,4 +1,4 @@
-.subckt replica_sw tap_hi tap_lo rep_inp rep_inn rep_out cr ct dump vrst vth rst_cap int_r int_t dmp rev vdd vss
+.subckt replica_sw tap_hi tap_lo rep_inp rep_out cr ct dump vrst vth rst_cap int_r int_t dmp rev vdd vss
 * COMPLEMENTS
 xirst rst_capb rst_cap vdd vss sg13g2_inv_1
 xiintr int_rb int_r vdd vss sg13g2_inv_1
@@ -16,11 +16,9 @@ xbdmp dmpd dmp vdd vss sg13g2_buf_1
 xnpark parkb dmpd rev vdd vss sg13g2_nand2_1
 xipark park parkb vdd vss sg13g2_inv_1
 
-* INPUT REVERSAL
+* INPUT REVERSAL ABOUT VCM
 xsw1 tap_hi rep_inp revb rev vdd vss replica_tg_input
-xsw2 tap_lo rep_inn revb rev vdd vss replica_tg_input
 xsw3 tap_lo rep_inp rev revb vdd vss replica_tg_input
-xsw4 tap_hi rep_inn rev revb vdd vss replica_tg_input
 
 * VTH HOLD DURING THE PARK
 * Near the balance the parked copy draws about CT (vth - vrst)/(2 T), less its
@@ -61,7 +59,6 @@ xcp1 rep_out vss cparasitic c=30f
 xcp2 cr vss cparasitic c=20f
 xcp3 ct vss cparasitic c=20f
 xcp4 rep_inp vss cparasitic c=10f
-xcp5 rep_inn vss cparasitic c=10f
 .ends replica_sw
 
 * Steering switch, 0.9 kohm or less at tt and 2 kohm at ss, 1.08 V, -20 C over

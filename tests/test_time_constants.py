@@ -75,3 +75,51 @@ def test_command_exits_non_zero_on_garbled_input():
                            str(CASES / "filter_garbled.toml")], capture_output=True, text=True)
     assert done.returncode == 1
     assert "filter_garbled.toml" in done.stderr
+
+
+def ideal_terms(lag_degrees=0.0):
+    return {
+        "plate_f": 100e-15, "parasitic_f": [0.0] * 4, "capacitor_load_f": 0.0, "capacitor_plates": 40,
+        "replica_balance_pct": 0.0, "forward_ratio": [1.0] * 4, "forward_phase_deg": [-lag_degrees] * 4,
+        "feedback_pct": [0.0] * 4, "feedback_phase_deg": [-lag_degrees] * 4, "node_gr": [1e9] * 4,
+        "cdu_gain_n": 1.0, "cdu_phase_n_deg": 0.0, "phase_frequency_hz": 10e6,
+    }
+
+
+def test_ideal_terms_give_the_ideal_totals():
+    point = tc.load(ROOT / "design" / "filter.toml")
+    t = tc.solve(tc.butterworth(4))
+    totals, g = tc.fit_totals(t, point, ideal_terms())
+    assert g == pytest.approx(400e-6, rel=1e-9)
+    ideal = tc.capacitors(t, point)
+    assert list(totals) == pytest.approx([ideal[f"C{k}"] for k in range(1, 5)], rel=1e-3)
+    assert tc.cutoff_of(totals, g, ideal_terms()) == pytest.approx(10e6, rel=1e-3)
+
+
+def test_lag_is_made_up_with_larger_totals():
+    point = tc.load(ROOT / "design" / "filter.toml")
+    t = tc.solve(tc.butterworth(4))
+    ideal = tc.capacitors(t, point)
+    lagging = ideal_terms(lag_degrees=2.0)
+    assert tc.cutoff_of([ideal[f"C{k}"] for k in range(1, 5)], 400e-6, lagging) > 10.3e6
+    totals, g = tc.fit_totals(t, point, lagging)
+    assert tc.cutoff_of(totals, g, lagging) == pytest.approx(10e6, rel=5e-3)
+    assert sum(totals) > sum(ideal[f"C{k}"] for k in range(1, 5))
+
+
+def test_replica_balance_scales_the_settled_g():
+    point = tc.load(ROOT / "design" / "filter.toml")
+    terms = dict(ideal_terms(), replica_balance_pct=-5.0, capacitor_load_f=1e-12)
+    assert tc.replica_g(point, terms) == pytest.approx(10 / 2 * 5e-12 / 50e-9 * 0.95, rel=1e-9)
+
+
+def test_plates_are_totals_less_parasitics():
+    terms = dict(ideal_terms(), parasitic_f=[0.5e-12, 0.0, 0.0, 1e-12])
+    assert tc.plates([2.0e-12, 1.0e-12, 1.04e-12, 1.5e-12], terms) == [15, 10, 10, 5]
+
+
+@pytest.mark.parametrize("name", ["filter_garbled.toml", "filter_terms_short.toml", "filter_terms_text_value.toml",
+                                  "absent.toml"])
+def test_bad_terms_fail(name):
+    with pytest.raises(tc.DesignError):
+        tc.load_terms(CASES / name)

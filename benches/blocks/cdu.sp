@@ -4,7 +4,7 @@
 vsup vdd 0 dc {vdd}
 vs_cdu vdd_cdu vdd dc 0 ac 0
 iref vdd iref 10u
-xbias iref vcm tap_hi vrst vth idac icdu vbs vdd 0 bias
+xbias iref vcm tap_hi tap_lo vrst vth idac icdu vbs vdd 0 bias
 vdac_ref idac 0 dc 0.6
 
 * DEVICE UNDER TEST, Z HELD AT VCM

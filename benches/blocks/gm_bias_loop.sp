@@ -6,7 +6,7 @@
 * SUPPLY RAMP, THEN A 10 % STEP OF THE DAC CURRENT AND BACK
 vsup vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 iref vdd iref dc 10u pwl(0 0 2u 10u)
-xbias iref vcm tap_hi vrst vth idac icdu vbs vdd 0 bias
+xbias iref vcm tap_hi tap_lo vrst vth idac icdu vbs vdd 0 bias
 vdac_ref idac 0 dc 0.6
 ibias vdd ibias dc 26u pwl(0 0 2u 26u 6u 26u 6.001u 28.6u 8u 28.6u 8.001u 26u)
 

@@ -7,10 +7,10 @@ vsup vdd 0 dc {vdd}
 iref vdd iref 10u
 
 * REFERENCES, DAC AND CORE AS IN THE TOP LEVEL
-xbias iref vcm tap_hi vrst vth idac icdu vbs vdd 0 bias
+xbias iref vcm tap_hi tap_lo vrst vth idac icdu vbs vdd 0 bias
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idac ibias vdd 0 tune_dac
 xcore iin iout vcm ibias vbs icdu rep_inp rep_inn rep_out cr ct vdd vdd 0 cdcta_core
-xsw tap_hi vcm rep_inp rep_inn rep_out cr ct vrst vrst vth rst_cap int_r int_t dmp rev vdd 0 replica_sw
+xsw tap_hi tap_lo rep_inp rep_out cr ct vrst vrst vth rst_cap int_r int_t dmp rev vdd 0 replica_sw
 rin iin vcm 100k
 rload iout vcm 1k
 

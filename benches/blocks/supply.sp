@@ -14,7 +14,7 @@ vs_all vdd_all vdd dc 0 ac 0
 
 * REFERENCES AND DAC
 iref vdd iref 10u
-xbias iref vcm tap_hi vrst vth idac icdu vbs vdd_bias 0 bias
+xbias iref vcm tap_hi tap_lo vrst vth idac icdu vbs vdd_bias 0 bias
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idac ibias vdd_dac 0 tune_dac
 
 * CORE, THE CDU ON A SUPPLY OF ITS OWN
@@ -42,7 +42,6 @@ vd8 d8 0 dc 0
 
 * REPLICA HELD FOR THE CODE SEARCH
 vrp rep_inp 0 dc 0.5
-vrn rep_inn 0 dc 0.5
 vro rep_out 0 dc 0.45
 vcm_meas cr 0 dc 0 ac 0
 
@@ -83,7 +82,11 @@ let period = 50n
 
 * CALIBRATION TARGET FROM THE SIMULATED LADDER AND CR
 op
-let tmp = v(tap_hi) - v(vcm)
+let tmp = v(tap_hi)
+set vhigh = "$&tmp"
+let tmp = v(tap_lo)
+set vlow = "$&tmp"
+let tmp = (v(tap_hi) - v(tap_lo))/2
 set dvin = "$&tmp"
 let tmp = v(vth) - v(vrst)
 set dvr = "$&tmp"
@@ -99,8 +102,6 @@ alter vcm_meas acmag = 0
 setplot const
 let g_target = $dvr*$cr_f/(2*$dvin*period)
 alter vro dc = $vout
-let tmp = $vmid + $dvin
-set vhigh = "$&tmp"
 
 * CODE SEARCH ON THE REPLICA UNIT
 * Keeps the largest code whose replica gm stays at or below the target, as
@@ -114,18 +115,7 @@ while search_bit ge 0
   let trial = kept + 2^search_bit
   let code = trial
   .include benches/code_search.inc
-  alter vrp dc = $vhigh
-  alter vrn dc = $vmid
-  op
-  let tmp = i(vro)
-  set i_fwd = "$&tmp"
-  alter vrp dc = $vmid
-  alter vrn dc = $vhigh
-  op
-  let tmp = i(vro)
-  set i_rev = "$&tmp"
-  setplot const
-  let g = (($i_fwd) - ($i_rev))/(2*$dvin)
+.include benches/replica_g.inc
   if g le g_target
     let kept = trial
   end
@@ -134,7 +124,6 @@ end
 let code = kept
 .include benches/code_search.inc
 alter vrp dc = $vmid
-alter vrn dc = $vmid
 echo "code = $&code"
 
 * ONE BLOCK'S SUPPLY AT A TIME

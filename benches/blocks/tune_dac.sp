@@ -13,7 +13,7 @@ vsup vdd 0 {vdd}
 
 * DAC INTO THE CORE, FROM THE BIAS BLOCK
 iref vdd iref dc 10u
-xbias iref vcm tap_hi vrst vth idac icdu vbs vdd 0 bias
+xbias iref vcm tap_hi tap_lo vrst vth idac icdu vbs vdd 0 bias
 xdac c0 c1 c2 c3 c4 c5 c6 c7 c8 idac out vdd 0 tune_dac
 vsense out ibias dc 0
 xcore iin iout vcm ibias vbs icdu vcm vcm rep_out cr ct vdd vdd 0 cdcta_core
