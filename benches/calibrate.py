@@ -1,8 +1,12 @@
 import math
 import sys
+from pathlib import Path
 
 import core_nodes
 from spicerun import BenchError, code_from_bits, cycles, deck, environment, levels, measures, run
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import time_constants  # noqa: E402
 
 PERIOD = 50e-9
 T_RST = 1.5e-6
@@ -13,7 +17,7 @@ TRAN = """
 .param clock_pulses=0 t_rst={t_rst} itone=0 vrip=0 t_tone=1 t_rip=1
 {stimulus}
 .control
-save v(rst_n) v(done) v(at_limit) {bits} i(vsup)
+save v(rst_n) v(done) v(at_limit) {bits} i(vsup) v(d_strobe) v(d_int_r) v(xdut.cr) v(xdut.ct) {lines}
 tran 0.5n {t_stop} 0 2n
 meas tran t_rst when v(rst_n)={half} rise=1
 meas tran t_done when v(done)={half} rise=1
@@ -21,8 +25,43 @@ meas tran t_done when v(done)={half} rise=1
 meas tran at_limit_v find v(at_limit) at={t_end}
 meas tran i_idle avg i(vsup) from={t_idle} to={t_end}
 {walk}
+{trials}
 .endc
 """
+
+# Each trial from its own operating point: caps released at 10 ns, CR window,
+# dump with the input reversed, CT window, strobe at 160 ns.
+TRIALS = """
+.param clock_pulses=0 t_rst=0 itone=0 vrip=0 t_tone=1 t_rip=1
+vsup vdd 0 dc {vdd}
+iref vdd iref 10u
+vclk clk 0 dc 0
+vrstn rst_n 0 dc 0
+rsrc nin 0 100k
+csrc nin 0 0.2p
+cblk nin iin 10n
+rload iout vload 1k
+cload iout 0 0.5p
+vload vload 0 0.5
+{codes}
+vd_rst_cap d_rst_cap 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+vd_int_r d_int_r 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
+vd_dump d_dump 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0 160n 0 160.1n {vdd})
+vd_rev d_rev 0 pwl(0 0 60n 0 60.1n {vdd} 160n {vdd} 160.1n 0)
+vd_int_t d_int_t 0 pwl(0 0 110n 0 110.1n {vdd} 160n {vdd} 160.1n 0)
+vd_strobe d_strobe 0 pwl(0 0 160n 0 160.1n {vdd})
+vd_done d_done 0 dc 0
+vd_at_limit d_at_limit 0 dc 0
+{instance}
+.control
+save v(xdut.cr) v(xdut.ct) {lines}
+{runs}
+.endc
+"""
+
+# Bias and reference lines compared at each CR window's opening
+LINES = ["ibias", "xcore.vbnr", "xcore.vbpr", "xcore.vbsr", "xcore.vcp", "xcore.vcn", "rep_inn",
+         "vcm", "vrst", "vth", "tap_hi", "tap_lo"]
 
 AC = """
 .param clock_pulses=0 t_rst=0 itone=0 vrip=0 t_tone=1 t_rip=1
@@ -85,8 +124,20 @@ def tran_deck(vdd, stimulus):
     walk += [f"  meas tran wb{bit} find v(xdut.code{bit}) at=$&tk" for bit in range(9)]
     walk += ["  let w = " + " + ".join(f"(wb{bit} gt {half})*{1 << bit}" for bit in range(9)),
              '  echo "walk$&k = $&w"', "  let k = k + 1", "end"]
-    body = TRAN.format(t_rst=T_RST, stimulus=stimulus, bits=bits, t_stop=T_STOP, half=half,
-                       bit_measures=bit_measures, t_end=t_end, t_idle=t_end - 400e-9, walk="\n".join(walk))
+    # Decision voltage 1 ns ahead of each strobe, and the lines as each CR window opens
+    trials = ["let compared = v(xdut.cr) - v(xdut.ct)", "let swing_r = v(xdut.cr) - v(xdut.vrst)",
+              "let swing_t = v(xdut.vth) - v(xdut.ct)"]
+    for k in range(9):
+        trials += [f"meas tran t_strobe{k} when v(d_strobe)={half} rise={k + 1}",
+                   f"meas tran t_open{k} when v(d_int_r)={half} rise={k + 1}",
+                   f"let t_before = t_strobe{k} - 1e-9",
+                   f"meas tran decision{k} find compared at=$&t_before"]
+        trials += [f"meas tran line{k}_{index} find v(xdut.{line}) at=$&t_open{k}" for index, line in enumerate(LINES)]
+    trials += ["meas tran swing_cr find swing_r at=$&t_before", "meas tran swing_ct find swing_t at=$&t_before"]
+    lines = " ".join(f"v(xdut.{line})" for line in LINES)
+    body = TRAN.format(t_rst=T_RST, stimulus=stimulus, bits=bits, t_stop=T_STOP, half=half, lines=lines,
+                       bit_measures=bit_measures, t_end=t_end, t_idle=t_end - 400e-9, walk="\n".join(walk),
+                       trials="\n".join(trials))
     return deck("* calibrate: supply ramp, reset and SAR search on transistors", body)
 
 
@@ -97,6 +148,23 @@ def ac_deck(vdd, stimulus, code):
     alters = [f"alter vd_code{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(9)]
     body = AC.format(stimulus=stimulus, sources="\n".join(sources), alters="\n".join(alters))
     return deck("* calibrate: response at the reset code and at the settled code", body, logic=False)
+
+
+def trials_deck(vdd, codes):
+    """The logic's trial codes, each run alone from its own operating point."""
+    sources = [f"vd_code{bit} d_code{bit} 0 dc 0" for bit in range(9)]
+    instance = ["xdut vdd 0 iin iout iref clk rst_n done at_limit clk_a rstn_a cmp_a",
+                "+ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8",
+                "+ d_rst_cap d_int_r d_int_t d_dump d_rev d_strobe d_done d_at_limit causal_trim"]
+    runs = []
+    for k, code in enumerate(codes):
+        runs += [f"alter vd_code{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(9)]
+        runs += ["tran 0.2n 161n 0 5n", "let compared = v(xdut.cr) - v(xdut.ct)",
+                 f"meas tran own{k} find compared at=159n"]
+        runs += [f"meas tran own{k}_{index} find v(xdut.{line}) at=10.1n" for index, line in enumerate(LINES)]
+    body = TRIALS.format(vdd=vdd, codes="\n".join(sources), instance="\n".join(instance),
+                         lines=" ".join(f"v(xdut.{line})" for line in LINES), runs="\n".join(runs))
+    return deck("* calibrate: each trial of the search from its own operating point", body, logic=False)
 
 
 def nodes_deck(vdd, code):
@@ -128,16 +196,27 @@ def main():
         if line.startswith("walk"):
             print(line)
 
+    walk = [int(measures(log, [f"walk{k}"])[f"walk{k}"]) for k in range(9)]
+    trial_names = [f"decision{k}" for k in range(9)]
+    trial_names += [f"line{k}_{index}" for k in range(9) for index in range(len(LINES))]
+    logic_trials = measures(log, trial_names + ["swing_cr", "swing_ct"])
+    own = measures(run("calibrate_trials", trials_deck(vdd, walk)),
+                   [f"own{k}" for k in range(9)] + [f"own{k}_{index}" for k in range(9) for index in range(len(LINES))])
+    decision_error = [logic_trials[f"decision{k}"] - own[f"own{k}"] for k in range(9)]
+    line_error = {line: max((logic_trials[f"line{k}_{index}"] - own[f"own{k}_{index}"] for k in range(9)), key=abs)
+                  for index, line in enumerate(LINES)}
+
     log = run("calibrate_ac", ac_deck(vdd, stimulus, code))
     response = measures(log, ["g1_uncal", "f3_uncal", "g1", "g5", "g20", "g40", "f3", "phase_100k", "phase_200k"])
     delay = -(response["phase_200k"] - response["phase_100k"]) / (2 * math.pi * 100e3)
 
     text, counts = nodes_deck(vdd, code)
     log = run("calibrate_nodes", text)
-    names = ["c_plate", "c_cr_load", "c_ct_load", "g_replica", "ladder", "step"]
+    names = ["c_plate", "c_cr_load", "c_ct_load", "g_replica", "i_replica_dc", "ladder", "step"]
     names += [f"y_{into}_{driven}_{int(f / 1e3)}k_{part}" for into in core_nodes.HELD
               for driven in core_nodes.NODES for f in core_nodes.FREQUENCIES for part in ("re", "im")]
-    terms = core_nodes.figures(measures(log, names), counts, PERIOD, CUTOFF)
+    design = time_constants.designed_time_constants("design/filter.toml")
+    terms = core_nodes.figures(measures(log, names), counts, PERIOD, CUTOFF, design)
 
     print(f"code = {code}")
     print(f"at_limit = {int(values['at_limit_v'] > vdd / 2)}")
@@ -151,6 +230,13 @@ def main():
     print(f"shape_20mhz_db = {response['g20'] - response['g1'] - butterworth_db(20e6):.4f}")
     print(f"group_delay_ns = {delay * 1e9:.3f}")
     print(f"group_delay_error_pct = {100 * (delay * 2 * math.pi * CUTOFF / BUTTERWORTH_A1 - 1):.3f}")
+    for k, error in enumerate(decision_error):
+        print(f"trial{k}_error_mv = {error * 1e3:.4f}")
+    print(f"trial_error_max_mv = {max(map(abs, decision_error)) * 1e3:.4f}")
+    print(f"swing_cr_mv = {logic_trials['swing_cr'] * 1e3:.3f}")
+    print(f"swing_ct_mv = {logic_trials['swing_ct'] * 1e3:.3f}")
+    for line, error in line_error.items():
+        print(f"line_error_{line.split('.')[-1]}_mv = {error * 1e3:.4f}")
     for name, value in terms.items():
         print(f"{name} = {value:.4f}")
 
@@ -158,6 +244,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError) as error:
+    except (BenchError, OSError, time_constants.DesignError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         sys.exit(1)

@@ -79,7 +79,7 @@ def admittance(values, into, driven, frequency):
         raise BenchError(f"not measured: {key}") from error
 
 
-def figures(values, counts, period, cutoff_hz=10e6):
+def figures(values, counts, period, cutoff_hz=10e6, design=None):
     """Node capacitances, copy gains and phases, replica gain ratios and node time constants."""
     low, high = FREQUENCIES
     omega = 2 * math.pi * low
@@ -122,6 +122,7 @@ def figures(values, counts, period, cutoff_hz=10e6):
     result["g_replica_us"] = g_replica * 1e6
     result["replica_balance_pct"] = 100 * (g_replica / g_balance - 1)
     result["ladder_ratio"] = values["ladder"] / values["step"] * 2
+    result["replica_dc_ua"] = values["i_replica_dc"] * 1e6
     result["replica_vs_gm12_pct"] = 100 * (g_replica / ((abs(forward["gm1"]) + abs(forward["gm2"])) / 2) - 1)
     result["replica_vs_gm34_pct"] = 100 * (g_replica / ((abs(forward["gm3"]) + abs(forward["gm4"])) / 2) - 1)
 
@@ -132,9 +133,10 @@ def figures(values, counts, period, cutoff_hz=10e6):
         "n3": abs(forward["gm2"]),
         "n4": abs(forward["gm3"]),
     }
+    # Against the designed time constants where given, else against the bare structure's
     for k, node in enumerate(["n1", "n2", "n3", "n4"]):
-        design = TIME_CONSTANTS[k] / (2 * math.pi * cutoff_hz)
-        result[f"tau{k + 1}_error_pct"] = 100 * (total[node] / charging[node] / design - 1)
+        target = design[k] if design else TIME_CONSTANTS[k] / (2 * math.pi * cutoff_hz)
+        result[f"tau{k + 1}_error_pct"] = 100 * (total[node] / charging[node] / target - 1)
     return result
 
 
@@ -183,7 +185,8 @@ def control(vdd, code, period):
               "alter vd_rev dc = 0", "op", "let tmp = i(vh_cr)", 'set i_up = "$&tmp"',
               f"alter vd_rev dc = {vdd}", "op", "let tmp = i(vh_cr)", 'set i_down = "$&tmp"',
               "let tmp = v(xdut.tap_hi) - v(xdut.tap_lo)", 'set vstep = "$&tmp"',
-              "let g_replica = ($i_up - $i_down)/$vstep", "print g_replica", ".endc"]
+              "let g_replica = ($i_up - $i_down)/$vstep", "let i_replica_dc = ($i_up + $i_down)/2",
+              "print g_replica i_replica_dc", ".endc"]
     return "\n".join(lines)
 
 

@@ -203,6 +203,17 @@ def plates(totals, terms):
     return [round((c - p) / terms["plate_f"]) for c, p in zip(totals, terms["parasitic_f"])]
 
 
+def designed_time_constants(path):
+    """Each node's time constant at the settled G, as the node totals fitted to the terms set it."""
+    point = load(path)
+    terms = load_terms(path)
+    totals, g = fit_totals(solve(butterworth(ORDER)), point, terms)
+    ratio = terms["forward_ratio"]
+    charging = [g * ratio[0] * (1 + terms["feedback_pct"][0] / 100) * terms["cdu_gain_n"],
+                g * ratio[0], g * ratio[1], g * ratio[2]]
+    return [total / current for total, current in zip(totals, charging)]
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else "design/filter.toml"
     point = load(path)

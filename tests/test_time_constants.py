@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -123,3 +124,17 @@ def test_plates_are_totals_less_parasitics():
 def test_bad_terms_fail(name):
     with pytest.raises(tc.DesignError):
         tc.load_terms(CASES / name)
+
+
+def test_designed_time_constants_of_ideal_terms():
+    tau = tc.designed_time_constants(CASES / "filter_terms_ideal.toml")
+    assert tau == pytest.approx([t / (2 * math.pi * 10e6) for t in KNOWN], rel=1e-3)
+
+
+def test_weak_n_path_shortens_node_1_alone():
+    point = tc.load(CASES / "filter_terms_ideal.toml")
+    terms = dict(tc.load_terms(CASES / "filter_terms_ideal.toml"), cdu_gain_n=0.5)
+    totals, g = tc.fit_totals(tc.solve(tc.butterworth(4)), point, terms)
+    ideal = tc.capacitors(tc.solve(tc.butterworth(4)), point)
+    assert totals[0] == pytest.approx(ideal["C1"] / 2, rel=1e-3)
+    assert totals[2] == pytest.approx(ideal["C3"], rel=1e-3)
