@@ -1,21 +1,61 @@
 # Negative copy stronger than the positive copy
 
-In a negative transconductor (gm_unit) the signal current of output a, which feeds back into the previous node, is about 7 % larger than that of output b at every corner. The replica is a positive unit, so the calibration sets the b side, and the feedback copies of gm3 and gm4 come out 7 to 10 % stronger than the forward copies. That lowers the filter's DC gain by about as much, and it is most of the passband loss (-0.80 dB at tt, -1.29 dB at ss 1.08 V 85 C).
-
-| Figure | tt | ss_cold | ff_hot | ss 1.08 V 85 C |
-|---|---|---|---|---|
-| copy_asymmetry_pct (gm_unit bench, 100 kHz) | 7.07 | 7.05 | 7.27 | 9.95 |
+In a negative transconductor (gm_unit) the signal current of output a, which feeds back into the previous node, was about 7 % larger than that of output b at every corner. The replica is a positive unit, so the calibration sets the b side, and the feedback copies of gm3 and gm4 came out 7 to 10 % stronger than the forward copies. That lowered the filter's DC gain by about as much, and it was most of the passband loss (-0.80 dB at tt, -1.29 dB at ss 1.08 V 85 C).
 
 In the whole filter, with current probes on gm4's two outputs (development deck, not kept), out2 over out1 at 10 kHz was 1.081, 1.100 and 1.144 at codes 256, 384 and 511 at tt, and 1.087, 1.117 and 1.189 at ss 1.08 V 85 C, where the DC gain was -1.07, -1.32 and -1.91 dB.
 
 ## Cause
-Only one gate is driven, so both source nodes follow half the input as a common mode, and each tail's output conductance turns that into current of the same sign in both devices. KCL at the sources gives the difference of the two output currents as the sum of the tails' current changes, so the asymmetry is about 1/(G r_o) of the tail. With G at 400 uS it takes a tail r_o of about 35 kohm to make 7 %. The tails sit near 0.2 V, where the kit's NMOS devices show a low Early voltage almost whatever their length, and there is no room for a tail cascode.
+Only one gate is driven, so both source nodes follow half the input as a common mode, and each tail's output conductance turns that into current of the same sign in both devices. KCL at the sources gives the difference of the two output currents as the sum of the tails' current changes, so the asymmetry is about 1/(G r_o) of the tail. With G at 400 uS it takes a tail r_o of about 35 kohm to make 7 %.
+
+## Tail budget
+The tails sit at the source nodes, which are vcm less the pair's Vgs. At ss, 1.08 V, 85 C with the old tails that was 0.242 V against a Vdsat of 0.207 V at 95.6 uA. We looked at the tail's output conductance first, because it is the direct cause. Figures are from scratch decks built like the gm_unit bench, at tt unless named.
+
+| Tail at 55 uA and Vds 0.25 V | gds (uS) | Margin (mV) |
+|---|---|---|
+| 24/1 um, as drawn | 34.3 | 97 |
+| 48/2 um | 28.3 | |
+| 96/4 um | 23.3 | |
+| 48/1 um | 41.8 | |
+| 24/1 um under 96/0.5 um, one gate (self-cascode) | 14.5 | 48 |
+
+- A longer tail gains little. The kit's NMOS devices keep a low Early voltage at every length (2.4 V at 4 um), so four times the length and width gives only 0.68 times the conductance and 16 times the gate area.
+- A wider tail is worse. Twice and four times the width read 8.66 and 10.33 % at tt and 10.91 and 13.28 % at ss 1.08 V 85 C, and four times the width took the worst headroom to -0.75 mV.
+- A self-cascode gives 2.4 times at best, short of the 5 times that ss 1.08 V 85 C needs.
+- A tail cascode needs about 0.15 V more at the source nodes at ss 1.08 V 85 C (a second Vdsat of 0.13 to 0.15 V and its margin). vcm would have to rise by that much. The PMOS output stack then has 0.35 V for two devices whose Vdsat adds up to 0.40 V (xmpa 0.225 V, xmca 0.178 V, with 67 and 35 mV of margin now), and the CDU's z output sits at the same level with 45 mV of margin. With the present PMOS sizes vcm can rise by about 40 mV, so the cascode does not fit.
+
+The tails' output resistance therefore stays as it is, and we hold their current instead.
+
+## Fix
+Each unit now drives its own tail gates from a small loop that follows the source nodes' common mode.
+
+- Two eighth-size copies of the pair devices (xsa on inp, xsb on inn) form a node whose voltage follows the common mode of the source nodes, and a quarter tail (xst) sinks their current there.
+- A PMOS source (xpl) feeds them a reference current, and a follower (xfl) carries their drain node down to the tail gates and to xst. The loop keeps xst's current equal to the reference while its drain moves with the sources, so the tails, which have the same gate and drain voltages, also keep their current.
+- The reference current comes from a quarter tail (xrt) on the unit's own tail line, whose drain is held at the source level by a quarter pair device (xrc) on the vcm line. xst and xrt then see equal gate, drain and current, so the tail gates sit at the line's voltage in DC and the tail current is the same as before.
+- The follower is level-shifted by its own Vgs, because a sense device with its drain on the tail gate would have no margin at tt (-9 to +2 mV).
+- The follower's pole lies near 300 MHz, so the loop node carries a 324 um2 MIM capacitor. Without it the tail gate's response to the input peaked 38 times near 300 MHz, with it 1.44 times at tt and 1.30 times at ss 1.08 V 85 C.
+- Every new device is in the bench's headroom list.
+- The loop adds about 50 uA a unit at tt (a quarter tail twice and 25 uA of follower current). The power row was not rerun.
+
+| Figure (gm_unit bench) | tt | ss_cold | ff_hot | ss 1.08 V 85 C |
+|---|---|---|---|---|
+| copy_asymmetry_pct, before | 7.07 | 7.05 | 7.27 | 9.95 |
+| copy_asymmetry_pct, now | 0.045 | 0.092 | -0.086 | 0.091 |
+| headroom_min_mv, before | 41.8 | 30.6 | 31.5 | 17.3 |
+| headroom_min_mv, now | 38.7 | 30.6 | 31.0 | 27.0 |
+| gr_node23, now | 104.4 | 78.5 | 107.5 | 62.4 |
+| dac_ua, before | 29.2 | | | 51.6 |
+| dac_ua, now | 27.3 | 30.2 | 25.8 | 47.8 |
+
+The limit at ss 1.08 V 85 C is still the vcp generator's sink (xgps, see the note on the transconductor bias lines), and it gains because the calibrated tail current falls from 95.6 to 87.4 uA. The new devices keep at least 33.4 mV there (xrt). The DC current left at nodes 2 and 3 rises from 5.4 to 8.3 uA at ss 1.08 V 85 C (dc_node23_ua), because the PMOS mirror's two drains sit at different voltages.
+
+The residual is not a fixed ratio, because the loop follows the tails' own conductance. It was printed at the calibrated G of each corner only, not over the code range.
 
 ## Attempts
 1. Tails of 48 by 2 um in place of 24 by 1 um (same W/L): 6.41 % at tt and 6.42 % at ff_hot, with the negative copy's phase 0.13 degree worse at tt. Not kept.
-
-Other ways, not tried: a share of device a's width with its drain on vdd, as in the positive unit, and a matching cut in output a's folded source, which scales output a down by a fixed ratio (it would not follow the spread of 7 to 10 %), or a common-mode feedback of the source nodes onto the tail gates.
+2. Tails two and four times wider at the same length: worse, see the tail budget. Not kept.
+3. The loop with the sense devices' drains on the tail gates and no follower: 0.02 to 0.24 % at tt and -0.27 to -0.81 % at ss 1.08 V 85 C, but the sense devices had -19 to +2 mV of margin at tt. Making them denser or shorter to lower their source put the quarter tails into triode at ss 1.08 V 85 C (-33 mV), where the loop overcorrects to -12.8 %. Replaced by the follower.
 
 ## Command
 
-    signoff sim signoff/causal_trim.toml gm_unit --corner tt
+    signoff sim signoff/causal_trim.toml gm_unit --corner tt -j 1
+    signoff sim signoff/causal_trim.toml gm_unit --corner ss_cold --at temp=85 -j 1
