@@ -114,7 +114,7 @@ echo "vcm_mv = $&tmp"
 set vds_field = "[vds]"
 set vdss_field = "[vdss]"
 let worst = 1
-foreach dev n.xa.xm1.nsg13_lv_nmos n.xa.xm2.nsg13_lv_nmos n.xa.xmta.nsg13_lv_nmos n.xa.xmtb.nsg13_lv_nmos n.xa.xncb.nsg13_lv_nmos n.xa.xnsb.nsg13_lv_nmos n.xb.xm1.nsg13_lv_nmos n.xb.xm2.nsg13_lv_nmos n.xb.xmta.nsg13_lv_nmos n.xb.xmtb.nsg13_lv_nmos n.xb.xnca.nsg13_lv_nmos n.xb.xnsa.nsg13_lv_nmos n.xb.xncb.nsg13_lv_nmos n.xb.xnsb.nsg13_lv_nmos n.xa.xsa.nsg13_lv_nmos n.xa.xsb.nsg13_lv_nmos n.xa.xst.nsg13_lv_nmos n.xa.xfl.nsg13_lv_nmos n.xa.xfs.nsg13_lv_nmos n.xa.xrc.nsg13_lv_nmos n.xa.xrt.nsg13_lv_nmos n.xb.xsa.nsg13_lv_nmos n.xb.xsb.nsg13_lv_nmos n.xb.xst.nsg13_lv_nmos n.xb.xfl.nsg13_lv_nmos n.xb.xfs.nsg13_lv_nmos n.xb.xrc.nsg13_lv_nmos n.xb.xrt.nsg13_lv_nmos n.xgb.xdn.nsg13_lv_nmos n.xgb.xrm.nsg13_lv_nmos n.xgb.xrt.nsg13_lv_nmos n.xgb.xrnc.nsg13_lv_nmos n.xgb.xrns.nsg13_lv_nmos n.xgb.xgpt.nsg13_lv_nmos n.xgb.xgps.nsg13_lv_nmos n.xgb.xfn.nsg13_lv_nmos n.xgb.xgn2.nsg13_lv_nmos n.xbias.xnb.nsg13_lv_nmos n.xbias.xnt.nsg13_lv_nmos n.xbias.xnbd.nsg13_lv_nmos n.xbias.xnbc.nsg13_lv_nmos n.xbias.xntc.nsg13_lv_nmos n.xbias.xnbp.nsg13_lv_nmos n.xbias.xntp.nsg13_lv_nmos n.xbias.xnbq.nsg13_lv_nmos n.xbias.xntd.nsg13_lv_nmos n.xbias.xncq2.nsg13_lv_nmos n.xbias.xnv.nsg13_lv_nmos n.xbias.xnvr.nsg13_lv_nmos
+foreach dev n.xa.xm1.nsg13_lv_nmos n.xa.xm2.nsg13_lv_nmos n.xa.xmta.nsg13_lv_nmos n.xa.xmtb.nsg13_lv_nmos n.xa.xncb.nsg13_lv_nmos n.xa.xnsb.nsg13_lv_nmos n.xb.xm1.nsg13_lv_nmos n.xb.xm2.nsg13_lv_nmos n.xb.xmta.nsg13_lv_nmos n.xb.xmtb.nsg13_lv_nmos n.xb.xnca.nsg13_lv_nmos n.xb.xnsa.nsg13_lv_nmos n.xb.xncb.nsg13_lv_nmos n.xb.xnsb.nsg13_lv_nmos n.xa.xsa.nsg13_lv_nmos n.xa.xst.nsg13_lv_nmos n.xa.xfl.nsg13_lv_nmos n.xa.xfs.nsg13_lv_nmos n.xa.xrc.nsg13_lv_nmos n.xa.xrt.nsg13_lv_nmos n.xb.xsa.nsg13_lv_nmos n.xb.xst.nsg13_lv_nmos n.xb.xfl.nsg13_lv_nmos n.xb.xfs.nsg13_lv_nmos n.xb.xrc.nsg13_lv_nmos n.xb.xrt.nsg13_lv_nmos n.xgb.xdn.nsg13_lv_nmos n.xgb.xrm.nsg13_lv_nmos n.xgb.xrt.nsg13_lv_nmos n.xgb.xrnc.nsg13_lv_nmos n.xgb.xrns.nsg13_lv_nmos n.xgb.xgpt.nsg13_lv_nmos n.xgb.xgps.nsg13_lv_nmos n.xgb.xfn.nsg13_lv_nmos n.xgb.xgn2.nsg13_lv_nmos n.xbias.xnb.nsg13_lv_nmos n.xbias.xnt.nsg13_lv_nmos n.xbias.xnbd.nsg13_lv_nmos n.xbias.xnbc.nsg13_lv_nmos n.xbias.xntc.nsg13_lv_nmos n.xbias.xnbp.nsg13_lv_nmos n.xbias.xntp.nsg13_lv_nmos n.xbias.xnbq.nsg13_lv_nmos n.xbias.xntd.nsg13_lv_nmos n.xbias.xncq2.nsg13_lv_nmos n.xbias.xnv.nsg13_lv_nmos n.xbias.xnvr.nsg13_lv_nmos
   let h = @$dev$vds_field - @$dev$vdss_field
   echo "headroom_$dev = $&h"
   if h lt worst
@@ -214,5 +214,19 @@ echo "phase_neg_deg = $&tmp"
 ac lin 1 100k 100k
 let tmp = 100*(mag(i(vab))/mag(i(vbo)) - 1)
 echo "copy_asymmetry_pct = $&tmp"
+
+* THE SAME AT HALF AND 1.5 TIMES THE CALIBRATED DAC CURRENT
+let tmp = $idac/2
+set ihalf = "$&tmp"
+alter ibias dc = $ihalf
+ac lin 1 100k 100k
+let tmp = 100*(mag(i(vab))/mag(i(vbo)) - 1)
+echo "copy_asymmetry_half_pct = $&tmp"
+let tmp = 1.5*$idac
+set iabove = "$&tmp"
+alter ibias dc = $iabove
+ac lin 1 100k 100k
+let tmp = 100*(mag(i(vab))/mag(i(vbo)) - 1)
+echo "copy_asymmetry_above_pct = $&tmp"
 .endc
 .end

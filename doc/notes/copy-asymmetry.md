@@ -26,36 +26,43 @@ The tails sit at the source nodes, which are vcm less the pair's Vgs. At ss, 1.0
 The tails' output resistance therefore stays as it is, and we hold their current instead.
 
 ## Fix
-Each unit now drives its own tail gates from a small loop that follows the source nodes' common mode.
+Each unit now drives tail a's gate from a small loop that follows the input.
 
-- Two eighth-size copies of the pair devices (xsa on inp, xsb on inn) form a node whose voltage follows the common mode of the source nodes, and a quarter tail (xst) sinks their current there.
-- A PMOS source (xpl) feeds them a reference current, and a follower (xfl) carries their drain node down to the tail gates and to xst. The loop keeps xst's current equal to the reference while its drain moves with the sources, so the tails, which have the same gate and drain voltages, also keep their current.
-- The reference current comes from a quarter tail (xrt) on the unit's own tail line, whose drain is held at the source level by a quarter pair device (xrc) on the vcm line. xst and xrt then see equal gate, drain and current, so the tail gates sit at the line's voltage in DC and the tail current is the same as before.
+- A quarter-size copy of a pair device (xsa, gate on inp) forms a node that follows the input, and a quarter tail (xst) sinks its current there.
+- A PMOS source (xpl) feeds them a reference current, and a follower (xfl) carries their drain node down to tail a's gate and to xst's gate. The loop keeps xst's current equal to the reference while its drain moves with the input.
+- Tail a then carries a current that falls with the input by the tail conductance, and tail b, still on the line, one that rises with the second source node. The two source nodes' swings add up to the input, so the sum of the tail currents holds still and the copies match. Each tail still carries a small differential current, which the calibration sees like the rest of G.
+- The reference current comes from a quarter tail (xrt) on the unit's own tail line, whose drain is held at the source level by a quarter pair device (xrc) on the vcm line. xst and xrt see equal gate, drain and current, so tail a's gate sits at the line's voltage in DC and the tail current is the same as before.
 - The follower is level-shifted by its own Vgs, because a sense device with its drain on the tail gate would have no margin at tt (-9 to +2 mV).
-- The follower's pole lies near 300 MHz, so the loop node carries a 324 um2 MIM capacitor. Without it the tail gate's response to the input peaked 38 times near 300 MHz, with it 1.44 times at tt and 1.30 times at ss 1.08 V 85 C.
+- The loop node carries a 324 um2 MIM capacitor for compensation. With it the tail gate's response to the input peaks 1.08 times at tt and 1.13 times at ss_cold, and not at all at ff_hot and at ss 1.08 V 85 C (scratch .ac from 1 MHz to 3 GHz).
 - Every new device is in the bench's headroom list.
 - The loop adds about 50 uA a unit at tt (a quarter tail twice and 25 uA of follower current). The power row was not rerun.
 
 | Figure (gm_unit bench) | tt | ss_cold | ff_hot | ss 1.08 V 85 C |
 |---|---|---|---|---|
 | copy_asymmetry_pct, before | 7.07 | 7.05 | 7.27 | 9.95 |
-| copy_asymmetry_pct, now | 0.045 | 0.092 | -0.086 | 0.091 |
+| copy_asymmetry_pct, now | 0.034 | 0.141 | -0.163 | 0.181 |
+| copy_asymmetry_half_pct, now | 0.045 | 0.096 | 0.015 | 0.080 |
+| copy_asymmetry_above_pct, now | -0.012 | 0.234 | -0.747 | 1.468 |
 | headroom_min_mv, before | 41.8 | 30.6 | 31.5 | 17.3 |
-| headroom_min_mv, now | 38.7 | 30.6 | 31.0 | 27.0 |
-| gr_node23, now | 104.4 | 78.5 | 107.5 | 62.4 |
+| headroom_min_mv, now | 39.4 | 30.6 | 32.1 | 25.2 |
+| gr_node23, now | 104.1 | 78.9 | 107.0 | 62.0 |
 | dac_ua, before | 29.2 | | | 51.6 |
-| dac_ua, now | 27.3 | 30.2 | 25.8 | 47.8 |
+| dac_ua, now | 27.8 | 30.2 | 26.4 | 48.5 |
 
-The limit at ss 1.08 V 85 C is still the vcp generator's sink (xgps, see the note on the transconductor bias lines), and it gains because the calibrated tail current falls from 95.6 to 87.4 uA. The new devices keep at least 33.4 mV there (xrt). The DC current left at nodes 2 and 3 rises from 5.4 to 8.3 uA at ss 1.08 V 85 C (dc_node23_ua), because the PMOS mirror's two drains sit at different voltages.
+The half and above prints repeat the asymmetry at half and at 1.5 times the calibrated DAC current. They were not mapped to codes. The residual is not a fixed ratio, because the loop follows the tails' own conductance.
 
-The residual is not a fixed ratio, because the loop follows the tails' own conductance. It was printed at the calibrated G of each corner only, not over the code range.
+The limit at ss 1.08 V 85 C is still the vcp generator's sink (xgps, see the note on the transconductor bias lines), and it gains because the calibrated tail current falls from 95.6 to 88.5 uA. The new devices keep at least 31.7 mV there (xrt). The DC current left at nodes 2 and 3 rises from 5.4 to 6.8 uA at ss 1.08 V 85 C (dc_node23_ua), because the PMOS mirror's two drains sit at different voltages.
+
+The tune_dac bench's tail probe copies the tail line (vbn4), which is still the loop's reference, and reads 0.061 % against 0.093 % before. We also read the sum of gm4's two tail currents in a scratch copy of that bench at tt, 150 ns after each search step, against its operating point at the new code. It is off by -0.10, -0.07 and +0.03 % after the steps to 128, 64 and 32, against +0.41, +0.64 and +0.76 % before, because the old tails followed the source nodes while the filter's nodes settled.
 
 ## Attempts
 1. Tails of 48 by 2 um in place of 24 by 1 um (same W/L): 6.41 % at tt and 6.42 % at ff_hot, with the negative copy's phase 0.13 degree worse at tt. Not kept.
 2. Tails two and four times wider at the same length: worse, see the tail budget. Not kept.
-3. The loop with the sense devices' drains on the tail gates and no follower: 0.02 to 0.24 % at tt and -0.27 to -0.81 % at ss 1.08 V 85 C, but the sense devices had -19 to +2 mV of margin at tt. Making them denser or shorter to lower their source put the quarter tails into triode at ss 1.08 V 85 C (-33 mV), where the loop overcorrects to -12.8 %. Replaced by the follower.
+3. The loop with two sense devices (on inp and inn, sources joined) on both tail gates, and their drains on the tail gates with no follower: 0.02 to 0.24 % at tt and -0.27 to -0.81 % at ss 1.08 V 85 C, but the sense devices had -19 to +2 mV of margin at tt. Making them denser or shorter to lower their source put the quarter tails into triode at ss 1.08 V 85 C (-33 mV), where the loop overcorrects to -12.8 %. Replaced by the follower.
+4. The same loop with the follower and both tails on it: 0.045, 0.092, -0.086 and 0.091 % at tt, ss_cold, ff_hot and ss 1.08 V 85 C. The sense device on inn pumps the vcm line as the pair's second device does, so the sum of the copies' excess phase was 0.23 degree worse at tt than with tail a alone on the loop (see the note on the copies' excess phase). Replaced by the loop on tail a alone.
 
 ## Command
 
     signoff sim signoff/causal_trim.toml gm_unit --corner tt -j 1
     signoff sim signoff/causal_trim.toml gm_unit --corner ss_cold --at temp=85 -j 1
+    signoff sim signoff/causal_trim.toml tune_dac --corner tt -j 1

@@ -52,12 +52,14 @@ signoff sim signoff/causal_trim.toml calibrate --corner tt
 1. Capacitor from the input to the second source node (246 fF, two MIM plates) in gm_unit_pos. The positive copy went from -2.19 to -1.52 degrees at tt. Reaching -0.5 degree takes about 0.6 pF a unit, which loads nodes 1 and 2 and the replica input by about 0.4 pF each. In gm_unit the same capacitor lags the negative copy by 0.002 degree per fF, and a capacitor on the first source node that would restore it must be near 2 pF. Taken out.
 2. 4 pF of PMOS gate capacitance on each filter unit's source line. It gave 0.6 degree on the positive copy, and with it the step bench read 11.1 % at ff_hot. The extra capacitance loads the bias replica loop, so gmr's source line was still 27 % away from its final value 150 ns after a 10 % code step (7.3 % without it, gm_bias_loop bench). A four times longer line resistor brought that to 14.9 %, but the slow line then dragged the shared tail line and the tail current was 0.50 % off at the first window after the step to code 128 (tune_dac bench, tt). Taken out.
 3. Tail lines on mim_x16 instead of mim_x4. The positive copy gained 0.38 degree and the negative copy lost 0.35. The tail current was 3.5 to 4.1 % off at the first window. Taken out.
-4. The tail gate loop (see the note on the negative copy being stronger than the positive copy), first with a 10/0.5 um follower on 12.5 uA and 0, 1, 2 and 4 MIM plates of compensation on the loop node (scratch decks built like the bench, at tt). The positive and the negative copy read -2.07 and -1.41, -2.16 and -1.32, -2.26 and -1.22, and -2.44 and -1.03 degrees, against -2.55 and -0.94 without the loop. The sum stays at -3.48 degrees, so the loop only moves the common-mode part of the lag from one copy to the other, and its speed sets the split. With 4 plates and the 20/0.5 um follower on 25 uA that the design keeps, the gm_unit bench reads the figures below. The loop stays, because it removes the copy asymmetry. It does not close either row.
+4. The tail gate loop (see the note on the negative copy being stronger than the positive copy), first on both tails with sense devices on inp and inn and a 10/0.5 um follower on 12.5 uA, with 0, 1, 2 and 4 MIM plates of compensation on the loop node (scratch decks built like the bench, at tt). The positive and the negative copy read -2.07 and -1.41, -2.16 and -1.32, -2.26 and -1.22, and -2.44 and -1.03 degrees, against -2.55 and -0.94 without the loop. The sum stays at -3.48 degrees, so this loop only moves the common-mode part of the lag from one copy to the other, and its speed sets the split. Not kept.
+5. The loop on tail a alone, with its sense device on inp only, a 20/0.5 um follower on 25 uA and 4 plates. The sense device on inn had pumped the own vcm line like the pair's second device, and without it the sum of the two copies' lag improves by 0.23 degree at tt. Kept, because it removes the copy asymmetry, but it closes neither row.
 
-| Figure (gm_unit bench, with the loop) | tt | ss_cold | ff_hot | ss 1.08 V 85 C |
+| Figure (gm_unit bench) | tt | ss_cold | ff_hot | ss 1.08 V 85 C |
 |---|---|---|---|---|
-| phase_pos_deg | -2.43 | -2.23 | -2.71 | -2.65 |
-| phase_neg_deg | -1.04 | -1.02 | -1.06 | -1.14 |
+| phase_pos_deg, before the loop | -2.55 | -2.42 | -2.75 | -2.81 |
+| phase_neg_deg, before the loop | -0.94 | -0.88 | -1.04 | -1.05 |
+| phase_pos_deg, with the loop | -2.50 | -2.31 | -2.77 | -2.71 |
+| phase_neg_deg, with the loop | -0.75 | -0.74 | -0.76 | -0.78 |
 
 A capacitor on the source nodes leads the negative copy by about 0.17 degree per 50 fF (ideal capacitor in a scratch deck, tt). It is passive and does not follow the devices over the corners, so it was not used.
-
