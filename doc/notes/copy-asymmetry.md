@@ -55,6 +55,18 @@ The limit at ss 1.08 V 85 C is still the vcp generator's sink (xgps, see the not
 
 The tune_dac bench's tail probe copies the tail line (vbn4), which is still the loop's reference, and reads 0.061 % against 0.093 % before. We also read the sum of gm4's two tail currents in a scratch copy of that bench at tt, 150 ns after each search step, against its operating point at the new code. It is off by -0.10, -0.07 and +0.03 % after the steps to 128, 64 and 32, against +0.41, +0.64 and +0.76 % before, because the old tails followed the source nodes while the filter's nodes settled.
 
+## Effect on the filter
+The whole-circuit benches were run once each on the design with the loop. The calibrated cutoff moves with any change of the unit, and the plate counts were left as they were.
+
+| Figure | Before (sign-off run of b166dca) | Now | Command |
+|---|---|---|---|
+| calibrate: code, fc, passband, power (tt) | 169, 9.97 MHz, -0.80 dB, 2.51 mW | 158, 9.50 MHz, -0.19 dB, 2.92 mW | `signoff sim signoff/causal_trim.toml calibrate --corner tt -j 1` |
+| thd: code, thd, gain (tt) | 169, -42.1 dBc, -0.81 dB | 158, -42.43 dBc, -0.17 dB | `signoff sim signoff/causal_trim.toml thd --corner tt -j 1` |
+| thd at ss, bcs, -20 C: code, thd, gain | 112, -33.8 dBc, -0.87 dB (5b52af6) | 108, -35.07 dBc, -0.29 dB | `signoff sim crossings/crossings.toml thd --corner ss_bcs_cold -j 1` |
+| step overshoot, tt, ss_cold, ff_hot | 11.6, 11.3, 12.0 % | 13.46, 12.64, 14.10 % | `signoff sim signoff/causal_trim.toml step --corner tt -j 1` |
+
+The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limit, because the copies no longer lose 3.4 % of G to the common mode. The step overshoot rises because the feedback copies no longer damp the loops by 7 to 10 %, so the copies' excess phase now shows in full. It stays under the 15 % limit with 0.9 point of margin at ff_hot.
+
 ## Attempts
 1. Tails of 48 by 2 um in place of 24 by 1 um (same W/L): 6.41 % at tt and 6.42 % at ff_hot, with the negative copy's phase 0.13 degree worse at tt. Not kept.
 2. Tails two and four times wider at the same length: worse, see the tail budget. Not kept.
