@@ -1,21 +1,80 @@
 # Negative copy stronger than the positive copy
 
-In a negative transconductor (gm_unit) the signal current of output a, which feeds back into the previous node, is about 7 % larger than that of output b at every corner. The replica is a positive unit, so the calibration sets the b side, and the feedback copies of gm3 and gm4 come out 7 to 10 % stronger than the forward copies. That lowers the filter's DC gain by about as much, and it is most of the passband loss (-0.80 dB at tt, -1.29 dB at ss 1.08 V 85 C).
-
-| Figure | tt | ss_cold | ff_hot | ss 1.08 V 85 C |
-|---|---|---|---|---|
-| copy_asymmetry_pct (gm_unit bench, 100 kHz) | 7.07 | 7.05 | 7.27 | 9.95 |
+In a negative transconductor (gm_unit) the signal current of output a, which feeds back into the previous node, was about 7 % larger than that of output b at every corner. The replica is a positive unit, so the calibration sets the b side, and the feedback copies of gm3 and gm4 came out 7 to 10 % stronger than the forward copies. That lowered the filter's DC gain by about as much, and it was most of the passband loss (-0.80 dB at tt, -1.29 dB at ss 1.08 V 85 C).
 
 In the whole filter, with current probes on gm4's two outputs (development deck, not kept), out2 over out1 at 10 kHz was 1.081, 1.100 and 1.144 at codes 256, 384 and 511 at tt, and 1.087, 1.117 and 1.189 at ss 1.08 V 85 C, where the DC gain was -1.07, -1.32 and -1.91 dB.
 
 ## Cause
-Only one gate is driven, so both source nodes follow half the input as a common mode, and each tail's output conductance turns that into current of the same sign in both devices. KCL at the sources gives the difference of the two output currents as the sum of the tails' current changes, so the asymmetry is about 1/(G r_o) of the tail. With G at 400 uS it takes a tail r_o of about 35 kohm to make 7 %. The tails sit near 0.2 V, where the kit's NMOS devices show a low Early voltage almost whatever their length, and there is no room for a tail cascode.
+Only one gate is driven, so both source nodes follow half the input as a common mode, and each tail's output conductance turns that into current of the same sign in both devices. KCL at the sources gives the difference of the two output currents as the sum of the tails' current changes, so the asymmetry is about 1/(G r_o) of the tail. With G at 400 uS it takes a tail r_o of about 35 kohm to make 7 %.
+
+## Tail budget
+The tails sit at the source nodes, which are vcm less the pair's Vgs. At ss, 1.08 V, 85 C with the old tails that was 0.242 V against a Vdsat of 0.207 V at 95.6 uA. We looked at the tail's output conductance first, because it is the direct cause. Figures are from scratch decks built like the gm_unit bench, at tt unless named.
+
+| Tail at 55 uA and Vds 0.25 V | gds (uS) | Margin (mV) |
+|---|---|---|
+| 24/1 um, as drawn | 34.3 | 97 |
+| 48/2 um | 28.3 | |
+| 96/4 um | 23.3 | |
+| 48/1 um | 41.8 | |
+| 24/1 um under 96/0.5 um, one gate (self-cascode) | 14.5 | 48 |
+
+- A longer tail gains little. The kit's NMOS devices keep a low Early voltage at every length (2.4 V at 4 um), so four times the length and width gives only 0.68 times the conductance and 16 times the gate area.
+- A wider tail is worse. Twice and four times the width read 8.66 and 10.33 % at tt and 10.91 and 13.28 % at ss 1.08 V 85 C, and four times the width took the worst headroom to -0.75 mV.
+- A self-cascode gives 2.4 times at best, short of the 5 times that ss 1.08 V 85 C needs.
+- A tail cascode needs about 0.15 V more at the source nodes at ss 1.08 V 85 C (a second Vdsat of 0.13 to 0.15 V and its margin). vcm would have to rise by that much. The PMOS output stack then has 0.35 V for two devices whose Vdsat adds up to 0.40 V (xmpa 0.225 V, xmca 0.178 V, with 67 and 35 mV of margin now), and the CDU's z output sits at the same level with 45 mV of margin. With the present PMOS sizes vcm can rise by about 40 mV, so the cascode does not fit.
+
+The tails' output resistance therefore stays as it is, and we hold their current instead.
+
+## Fix
+Each unit now drives tail a's gate from a small loop that follows the input.
+
+- A quarter-size copy of a pair device (xsa, gate on inp) forms a node that follows the input, and a quarter tail (xst) sinks its current there.
+- A PMOS source (xpl) feeds them a reference current, and a follower (xfl) carries their drain node down to tail a's gate and to xst's gate. The loop keeps xst's current equal to the reference while its drain moves with the input.
+- Tail a then carries a current that falls with the input by the tail conductance, and tail b, still on the line, one that rises with the second source node. The two source nodes' swings add up to the input, so the sum of the tail currents holds still and the copies match. Each tail still carries a small differential current, which the calibration sees like the rest of G.
+- The reference current comes from a quarter tail (xrt) on the unit's own tail line, whose drain is held at the source level by a quarter pair device (xrc) on the vcm line. xst and xrt see equal gate, drain and current, so tail a's gate sits at the line's voltage in DC and the tail current is the same as before.
+- The follower is level-shifted by its own Vgs, because a sense device with its drain on the tail gate would have no margin at tt (-9 to +2 mV).
+- The loop node carries a 324 um2 MIM capacitor for compensation. With it the tail gate's response to the input peaks 1.08 times at tt and 1.13 times at ss_cold, and not at all at ff_hot and at ss 1.08 V 85 C (scratch .ac from 1 MHz to 3 GHz).
+- Every new device is in the bench's headroom list.
+- The loop adds about 50 uA a unit at tt (a quarter tail twice and 25 uA of follower current). The power row was not rerun.
+
+| Figure (gm_unit bench) | tt | ss_cold | ff_hot | ss 1.08 V 85 C |
+|---|---|---|---|---|
+| copy_asymmetry_pct, before | 7.07 | 7.05 | 7.27 | 9.95 |
+| copy_asymmetry_pct, now | 0.034 | 0.141 | -0.163 | 0.181 |
+| copy_asymmetry_half_pct, now | 0.045 | 0.096 | 0.015 | 0.080 |
+| copy_asymmetry_above_pct, now | -0.012 | 0.234 | -0.747 | 1.468 |
+| headroom_min_mv, before | 41.8 | 30.6 | 31.5 | 17.3 |
+| headroom_min_mv, now | 39.4 | 30.6 | 32.1 | 25.2 |
+| gr_node23, now | 104.1 | 78.9 | 107.0 | 62.0 |
+| dac_ua, before | 29.2 | | | 51.6 |
+| dac_ua, now | 27.8 | 30.2 | 26.4 | 48.5 |
+
+The half and above prints repeat the asymmetry at half and at 1.5 times the calibrated DAC current. They were not mapped to codes. The residual is not a fixed ratio, because the loop follows the tails' own conductance.
+
+The limit at ss 1.08 V 85 C is still the vcp generator's sink (xgps, see the note on the transconductor bias lines), and it gains because the calibrated tail current falls from 95.6 to 88.5 uA. The new devices keep at least 31.7 mV there (xrt). The DC current left at nodes 2 and 3 rises from 5.4 to 6.8 uA at ss 1.08 V 85 C (dc_node23_ua), because the PMOS mirror's two drains sit at different voltages.
+
+The tune_dac bench's tail probe copies the tail line (vbn4), which is still the loop's reference, and reads 0.061 % against 0.093 % before. We also read the sum of gm4's two tail currents in a scratch copy of that bench at tt, 150 ns after each search step, against its operating point at the new code. It is off by -0.10, -0.07 and +0.03 % after the steps to 128, 64 and 32, against +0.41, +0.64 and +0.76 % before, because the old tails followed the source nodes while the filter's nodes settled.
+
+## Effect on the filter
+The whole-circuit benches were run once each on the design with the loop. The calibrated cutoff moves with any change of the unit, and the plate counts were left as they were.
+
+| Figure | Before (sign-off run of b166dca) | Now | Command |
+|---|---|---|---|
+| calibrate: code, fc, passband, power (tt) | 169, 9.97 MHz, -0.80 dB, 2.51 mW | 158, 9.50 MHz, -0.19 dB, 2.92 mW | `signoff sim signoff/causal_trim.toml calibrate --corner tt -j 1` |
+| thd: code, thd, gain (tt) | 169, -42.1 dBc, -0.81 dB | 158, -42.43 dBc, -0.17 dB | `signoff sim signoff/causal_trim.toml thd --corner tt -j 1` |
+| thd at ss, bcs, -20 C: code, thd, gain | 112, -33.8 dBc, -0.87 dB (5b52af6) | 108, -35.07 dBc, -0.29 dB | `signoff sim crossings/crossings.toml thd --corner ss_bcs_cold -j 1` |
+| step overshoot, tt, ss_cold, ff_hot | 11.6, 11.3, 12.0 % | 13.46, 12.64, 14.10 % | `signoff sim signoff/causal_trim.toml step --corner tt -j 1` |
+
+The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limit, and the uncalibrated cutoff at code 256 moved from 11.67 to 11.35 MHz. The forward and feedback copies changed G in opposite directions and the node loads changed a little, and we have not split the move between them. The step overshoot rises because the feedback copies no longer damp the loops by 7 to 10 %, so the copies' excess phase now shows in full. It stays under the 15 % limit with 0.9 point of margin at ff_hot.
 
 ## Attempts
 1. Tails of 48 by 2 um in place of 24 by 1 um (same W/L): 6.41 % at tt and 6.42 % at ff_hot, with the negative copy's phase 0.13 degree worse at tt. Not kept.
-
-Other ways, not tried: a share of device a's width with its drain on vdd, as in the positive unit, and a matching cut in output a's folded source, which scales output a down by a fixed ratio (it would not follow the spread of 7 to 10 %), or a common-mode feedback of the source nodes onto the tail gates.
+2. Tails two and four times wider at the same length: worse, see the tail budget. Not kept.
+3. The loop with two sense devices (on inp and inn, sources joined) on both tail gates, and their drains on the tail gates with no follower: 0.02 to 0.24 % at tt and -0.27 to -0.81 % at ss 1.08 V 85 C, but the sense devices had -19 to +2 mV of margin at tt. Making them denser or shorter to lower their source put the quarter tails into triode at ss 1.08 V 85 C (-33 mV), where the loop overcorrects to -12.8 %. Replaced by the follower.
+4. The same loop with the follower and both tails on it: 0.045, 0.092, -0.086 and 0.091 % at tt, ss_cold, ff_hot and ss 1.08 V 85 C. The sense device on inn pumps the vcm line as the pair's second device does, so the sum of the copies' excess phase was 0.23 degree worse at tt than with tail a alone on the loop (see the note on the copies' excess phase). Replaced by the loop on tail a alone.
 
 ## Command
 
-    signoff sim signoff/causal_trim.toml gm_unit --corner tt
+    signoff sim signoff/causal_trim.toml gm_unit --corner tt -j 1
+    signoff sim signoff/causal_trim.toml gm_unit --corner ss_cold --at temp=85 -j 1
+    signoff sim signoff/causal_trim.toml tune_dac --corner tt -j 1

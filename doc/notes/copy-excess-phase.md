@@ -52,3 +52,16 @@ signoff sim signoff/causal_trim.toml calibrate --corner tt
 1. Capacitor from the input to the second source node (246 fF, two MIM plates) in gm_unit_pos. The positive copy went from -2.19 to -1.52 degrees at tt. Reaching -0.5 degree takes about 0.6 pF a unit, which loads nodes 1 and 2 and the replica input by about 0.4 pF each. In gm_unit the same capacitor lags the negative copy by 0.002 degree per fF, and a capacitor on the first source node that would restore it must be near 2 pF. Taken out.
 2. 4 pF of PMOS gate capacitance on each filter unit's source line. It gave 0.6 degree on the positive copy, and with it the step bench read 11.1 % at ff_hot. The extra capacitance loads the bias replica loop, so gmr's source line was still 27 % away from its final value 150 ns after a 10 % code step (7.3 % without it, gm_bias_loop bench). A four times longer line resistor brought that to 14.9 %, but the slow line then dragged the shared tail line and the tail current was 0.50 % off at the first window after the step to code 128 (tune_dac bench, tt). Taken out.
 3. Tail lines on mim_x16 instead of mim_x4. The positive copy gained 0.38 degree and the negative copy lost 0.35. The tail current was 3.5 to 4.1 % off at the first window. Taken out.
+4. The tail gate loop (see the note on the negative copy being stronger than the positive copy), first on both tails with sense devices on inp and inn and a 10/0.5 um follower on 12.5 uA, with 0, 1, 2 and 4 MIM plates of compensation on the loop node (scratch decks built like the bench, at tt). The positive and the negative copy read -2.07 and -1.41, -2.16 and -1.32, -2.26 and -1.22, and -2.44 and -1.03 degrees, against -2.55 and -0.94 without the loop. The sum stays at -3.48 degrees, so this loop only moves the common-mode part of the lag from one copy to the other, and its speed sets the split. Not kept.
+5. The loop on tail a alone, with its sense device on inp only, a 20/0.5 um follower on 25 uA and 4 plates. The sense device on inn had pumped the own vcm line like the pair's second device, and without it the sum of the two copies' lag improves by 0.23 degree at tt. Kept, because it removes the copy asymmetry, but it closes neither row.
+
+| Figure (gm_unit bench) | tt | ss_cold | ff_hot | ss 1.08 V 85 C |
+|---|---|---|---|---|
+| phase_pos_deg, before the loop | -2.55 | -2.42 | -2.75 | -2.81 |
+| phase_neg_deg, before the loop | -0.94 | -0.88 | -1.04 | -1.05 |
+| phase_pos_deg, with the loop | -2.50 | -2.31 | -2.77 | -2.71 |
+| phase_neg_deg, with the loop | -0.75 | -0.74 | -0.76 | -0.78 |
+
+6. A larger compensation capacitor on the loop node (scratch decks built like the bench). At tt the two copies read -2.25 and -1.15 degrees with none, -2.31 and -1.05 with 81 um2, -2.38 and -0.93 with 169 um2, -2.50 and -0.75 with 324 um2 (the design), -2.68 and -0.46 with 625 um2, -2.87 and -0.17 with 1296 um2 and -2.81 and -0.29 with 2500 um2. With 625 um2 the negative copy reads -0.45, -0.46 and -0.38 degrees at ss_cold, ff_hot and ss 1.08 V 85 C, and the positive copy -2.47, -2.98 and -2.94, with the asymmetry unchanged. The negative row would close at every corner, but the positive copy loses 0.05 to 0.23 degree against the figures before the loop, the dependence on the capacitor is not monotonic, and we have not traced why the loop's speed moves the lag between the copies. Not kept.
+
+A capacitor on the source nodes leads the negative copy by about 0.17 degree per 50 fF (ideal capacitor in a scratch deck, tt). It is passive and does not follow the devices over the corners, so it was not used.
