@@ -10,7 +10,8 @@ import time_constants  # noqa: E402
 
 PERIOD = 50e-9
 T_RST = 1.5e-6
-T_STOP = 7.4e-6
+T_STOP = 9.2e-6
+BIT_CYCLES = 11
 PHASES_AFTER_DONE = {"rst_cap": 1, "int_r": 0, "int_t": 0, "dump": 1, "rev": 0, "strobe": 0}
 
 TRAN = """
@@ -30,7 +31,9 @@ meas tran i_idle avg i(vsup) from={t_idle} to={t_end}
 """
 
 # Each trial from its own operating point: caps released at 10 ns, CR window,
-# dump with the input reversed, CT window, strobe at 160 ns.
+# dump with the input reversed, CT window, strobe at 160 ns. The edges take
+# 50 ps, as the logic's output bridges give them, because the switches'
+# charge moves the decision by some 50 uV between 50 and 100 ps edges.
 TRIALS = """
 .param clock_pulses=0 t_rst=0 itone=0 vrip=0 t_tone=1 t_rip=1
 vsup vdd 0 dc {vdd}
@@ -44,12 +47,12 @@ rload iout vload 1k
 cload iout 0 0.5p
 vload vload 0 0.5
 {codes}
-vd_rst_cap d_rst_cap 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-vd_int_r d_int_r 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
-vd_dump d_dump 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0 160n 0 160.1n {vdd})
-vd_rev d_rev 0 pwl(0 0 60n 0 60.1n {vdd} 160n {vdd} 160.1n 0)
-vd_int_t d_int_t 0 pwl(0 0 110n 0 110.1n {vdd} 160n {vdd} 160.1n 0)
-vd_strobe d_strobe 0 pwl(0 0 160n 0 160.1n {vdd})
+vd_rst_cap d_rst_cap 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+vd_int_r d_int_r 0 pwl(0 0 10n 0 10.05n {vdd} 60n {vdd} 60.05n 0)
+vd_dump d_dump 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 60n 0 60.05n {vdd} 110n {vdd} 110.05n 0 160n 0 160.05n {vdd})
+vd_rev d_rev 0 pwl(0 0 60n 0 60.05n {vdd} 160n {vdd} 160.05n 0)
+vd_int_t d_int_t 0 pwl(0 0 110n 0 110.05n {vdd} 160n {vdd} 160.05n 0)
+vd_strobe d_strobe 0 pwl(0 0 160n 0 160.05n {vdd})
 vd_done d_done 0 dc 0
 vd_at_limit d_at_limit 0 dc 0
 {instance}
@@ -59,7 +62,8 @@ save v(xdut.cr) v(xdut.ct) {lines}
 .endc
 """
 
-# Bias and reference lines compared at each CR window's opening
+# Bias and reference lines compared 2 ns ahead of each CR window's opening,
+# clear of the kick that the reset switches' release gives vrst and vth
 LINES = ["ibias", "xcore.vbnr", "xcore.vbpr", "xcore.vbsr", "xcore.vcp", "xcore.vcn", "rep_inn",
          "vcm", "vrst", "vth", "tap_hi", "tap_lo"]
 
@@ -119,7 +123,7 @@ def tran_deck(vdd, stimulus):
     bit_measures = "\n".join(f"meas tran b{bit} find v(xdut.code{bit}) at={t_end}" for bit in range(9))
     # The code under trial at each strobe, one bit period apart, ending on done.
     walk = ["let k = 0", "while k < 9",
-            f"  let tk = t_done - (8 - k)*{7 * PERIOD} - 75n",
+            f"  let tk = t_done - (8 - k)*{BIT_CYCLES * PERIOD} - 75n",
             "  let w = 0"]
     walk += [f"  meas tran wb{bit} find v(xdut.code{bit}) at=$&tk" for bit in range(9)]
     walk += ["  let w = " + " + ".join(f"(wb{bit} gt {half})*{1 << bit}" for bit in range(9)),
@@ -132,7 +136,8 @@ def tran_deck(vdd, stimulus):
                    f"meas tran t_open{k} when v(d_int_r)={half} rise={k + 1}",
                    f"let t_before = t_strobe{k} - 1e-9",
                    f"meas tran decision{k} find compared at=$&t_before"]
-        trials += [f"meas tran line{k}_{index} find v(xdut.{line}) at=$&t_open{k}" for index, line in enumerate(LINES)]
+        trials.append(f"let t_line = t_open{k} - 2e-9")
+        trials += [f"meas tran line{k}_{index} find v(xdut.{line}) at=$&t_line" for index, line in enumerate(LINES)]
     trials += ["meas tran swing_cr find swing_r at=$&t_before", "meas tran swing_ct find swing_t at=$&t_before"]
     lines = " ".join(f"v(xdut.{line})" for line in LINES)
     body = TRAN.format(t_rst=T_RST, stimulus=stimulus, bits=bits, t_stop=T_STOP, half=half, lines=lines,
@@ -161,7 +166,7 @@ def trials_deck(vdd, codes):
         runs += [f"alter vd_code{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(9)]
         runs += ["tran 0.2n 161n 0 5n", "let compared = v(xdut.cr) - v(xdut.ct)",
                  f"meas tran own{k} find compared at=159n"]
-        runs += [f"meas tran own{k}_{index} find v(xdut.{line}) at=10.1n" for index, line in enumerate(LINES)]
+        runs += [f"meas tran own{k}_{index} find v(xdut.{line}) at=8n" for index, line in enumerate(LINES)]
     body = TRIALS.format(vdd=vdd, codes="\n".join(sources), instance="\n".join(instance),
                          lines=" ".join(f"v(xdut.{line})" for line in LINES), runs="\n".join(runs))
     return deck("* calibrate: each trial of the search from its own operating point", body, logic=False)

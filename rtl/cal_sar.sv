@@ -18,7 +18,16 @@ module cal_sar (
 
   localparam logic [5:0] WAIT_CYCLES = 6'd32;
   localparam logic [8:0] START_CODE = 9'h100;
-  localparam logic [2:0] PHASE_LAST = 3'd6;
+
+  // Phases of one bit: reset cycles, CR window, park, CT window, strobe, and
+  // the decision edge that also moves the code. The decision cycle and the
+  // reset cycles before the CR window give the tuning bias seven cycles to
+  // settle after every code move.
+  localparam logic [3:0] PHASE_INT_R = 4'd6;
+  localparam logic [3:0] PHASE_PARK = PHASE_INT_R + 4'd1;
+  localparam logic [3:0] PHASE_INT_T = PHASE_INT_R + 4'd2;
+  localparam logic [3:0] PHASE_STROBE = PHASE_INT_R + 4'd3;
+  localparam logic [3:0] PHASE_LAST = PHASE_INT_R + 4'd4;
 
   typedef enum logic [1:0] {
     WAITING,
@@ -34,7 +43,7 @@ module cal_sar (
 
   stage_t     stage, stage_next;
   logic [5:0] wait_count, wait_count_next;
-  logic [2:0] phase, phase_next;
+  logic [3:0] phase, phase_next;
   logic [8:0] trial, trial_next;      // one-hot bit under test
   logic       converting_next;
 
@@ -76,7 +85,7 @@ module cal_sar (
       WAITING:
         if (wait_count == WAIT_CYCLES) begin
           stage_next = CONVERTING;
-          phase_next = 3'd0;
+          phase_next = 4'd0;
           trial_next = START_CODE;
         end else begin
           wait_count_next = wait_count + 6'd1;
@@ -84,11 +93,11 @@ module cal_sar (
 
       CONVERTING:
         if (phase != PHASE_LAST)
-          phase_next = phase + 3'd1;
+          phase_next = phase + 4'd1;
         else if (trial == 9'd1)
           stage_next = FINISHED;
         else begin
-          phase_next = 3'd0;
+          phase_next = 4'd0;
           trial_next = trial >> 1;
         end
 
@@ -106,7 +115,7 @@ module cal_sar (
     if (!reset_n) begin
       stage      <= WAITING;
       wait_count <= 6'd0;
-      phase      <= 3'd0;
+      phase      <= 4'd0;
       trial      <= 9'd0;
       code       <= START_CODE;
       rst_cap    <= 1'b1;
@@ -123,20 +132,19 @@ module cal_sar (
       phase      <= phase_next;
       trial      <= trial_next;
 
-      // The decision and the next trial bit land on the same edge, three
+      // The decision and the next trial bit land on the same edge, seven
       // cycles ahead of the next window, so the tuning bias never passes
       // through a code that is not tried and has those cycles to settle.
       // The first trial equals the reset code and needs no edge of its own.
       if (converting_next && phase_next == PHASE_LAST)
         code <= (cmp ? code & ~trial : code) | (trial >> 1);
 
-      rst_cap  <= !converting_next || phase_next == 3'd0 || phase_next == 3'd1
-                  || phase_next == PHASE_LAST;
-      int_r    <= converting_next && phase_next == 3'd2;
-      int_t    <= converting_next && phase_next == 3'd4;
-      dump     <= !(converting_next && (phase_next == 3'd2 || phase_next == 3'd4));
-      rev      <= converting_next && (phase_next == 3'd3 || phase_next == 3'd4);
-      strobe   <= converting_next && phase_next == 3'd5;
+      rst_cap  <= !converting_next || phase_next < PHASE_INT_R || phase_next == PHASE_LAST;
+      int_r    <= converting_next && phase_next == PHASE_INT_R;
+      int_t    <= converting_next && phase_next == PHASE_INT_T;
+      dump     <= !(converting_next && (phase_next == PHASE_INT_R || phase_next == PHASE_INT_T));
+      rev      <= converting_next && (phase_next == PHASE_PARK || phase_next == PHASE_INT_T);
+      strobe   <= converting_next && phase_next == PHASE_STROBE;
       done     <= stage_next == FINISHED;
       at_limit <= stage_next == FINISHED && (code == 9'd0 || code == 9'h1ff);
     end
