@@ -121,7 +121,7 @@ foreach dev n.xa.xm1.nsg13_lv_nmos n.xa.xm2.nsg13_lv_nmos n.xa.xmta.nsg13_lv_nmo
     let worst = h
   end
 end
-foreach dev n.xa.xmpb.nsg13_lv_pmos n.xa.xmcb.nsg13_lv_pmos n.xb.xmpa.nsg13_lv_pmos n.xb.xmca.nsg13_lv_pmos n.xb.xmpb.nsg13_lv_pmos n.xb.xmcb.nsg13_lv_pmos n.xa.xpl.nsg13_lv_pmos n.xa.xpr.nsg13_lv_pmos n.xb.xpl.nsg13_lv_pmos n.xb.xpr.nsg13_lv_pmos n.xgb.xrp.nsg13_lv_pmos n.xgb.xrc.nsg13_lv_pmos n.xgb.xgp2.nsg13_lv_pmos n.xgb.xfp.nsg13_lv_pmos n.xgb.xgnp.nsg13_lv_pmos n.xbias.xpd.nsg13_lv_pmos n.xbias.xpv.nsg13_lv_pmos n.xbias.xpvc.nsg13_lv_pmos n.xbias.xpq2.nsg13_lv_pmos n.xbias.xpg.nsg13_lv_pmos n.xbias.xpcq.nsg13_lv_pmos
+foreach dev n.xa.xmpa.nsg13_lv_pmos n.xa.xmca.nsg13_lv_pmos n.xa.xmpb.nsg13_lv_pmos n.xa.xmcb.nsg13_lv_pmos n.xb.xmpa.nsg13_lv_pmos n.xb.xmca.nsg13_lv_pmos n.xb.xmpb.nsg13_lv_pmos n.xb.xmcb.nsg13_lv_pmos n.xa.xpl.nsg13_lv_pmos n.xa.xpr.nsg13_lv_pmos n.xb.xpl.nsg13_lv_pmos n.xb.xpr.nsg13_lv_pmos n.xgb.xrp.nsg13_lv_pmos n.xgb.xrc.nsg13_lv_pmos n.xgb.xgp2.nsg13_lv_pmos n.xgb.xfp.nsg13_lv_pmos n.xgb.xgnp.nsg13_lv_pmos n.xbias.xpd.nsg13_lv_pmos n.xbias.xpv.nsg13_lv_pmos n.xbias.xpvc.nsg13_lv_pmos n.xbias.xpq2.nsg13_lv_pmos n.xbias.xpg.nsg13_lv_pmos n.xbias.xpcq.nsg13_lv_pmos
   let h = @$dev$vds_field - @$dev$vdss_field
   echo "headroom_$dev = $&h"
   if h lt worst
