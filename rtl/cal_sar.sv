@@ -5,6 +5,7 @@ module cal_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,       // high when the trial code is too high
+    input  logic       bias_good, // reference current at its full value
     output logic [8:0] code,
     output logic       rst_cap,
     output logic       int_r,
@@ -31,6 +32,8 @@ module cal_sar (
   logic       gated_clock;
   logic [1:0] release_sync;
   logic       reset_n;
+  logic [1:0] good_sync;
+  logic       bias_ready;
 
   stage_t     stage, stage_next;
   logic [5:0] wait_count, wait_count_next;
@@ -64,6 +67,19 @@ module cal_sar (
 
   assign reset_n = release_sync[1];
 
+  // START-UP HOLD SYNCHRONISER
+
+  // This pair shares the reset synchroniser's asynchronous reset, so a
+  // bias_good that is already high reaches bias_ready on the same edge as the
+  // reset release and the normal sequence keeps its length.
+  always_ff @(posedge gated_clock or negedge reset_in_n)
+    if (!reset_in_n)
+      good_sync <= 2'b00;
+    else
+      good_sync <= {good_sync[0], bias_good};
+
+  assign bias_ready = good_sync[1];
+
   // SEQUENCE
 
   always_comb begin
@@ -72,7 +88,16 @@ module cal_sar (
     phase_next      = phase;
     trial_next      = trial;
 
-    case (stage)
+    // A drop of bias_good before done sends the logic back to the start of the
+    // count, with the reset code and phases, because decisions taken on a
+    // sagging reference cannot be trusted. After done the clock is stopped and
+    // only rst_n starts a new search.
+    if (!bias_ready) begin
+      stage_next      = WAITING;
+      wait_count_next = 6'd0;
+      phase_next      = 3'd0;
+      trial_next      = 9'd0;
+    end else case (stage)
       WAITING:
         if (wait_count == WAIT_CYCLES) begin
           stage_next = CONVERTING;
@@ -127,7 +152,9 @@ module cal_sar (
       // cycles ahead of the next window, so the tuning bias never passes
       // through a code that is not tried and has those cycles to settle.
       // The first trial equals the reset code and needs no edge of its own.
-      if (converting_next && phase_next == PHASE_LAST)
+      if (stage_next == WAITING)
+        code <= START_CODE;
+      else if (converting_next && phase_next == PHASE_LAST)
         code <= (cmp ? code & ~trial : code) | (trial >> 1);
 
       rst_cap  <= !converting_next || phase_next == 3'd0 || phase_next == 3'd1

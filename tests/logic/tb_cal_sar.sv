@@ -5,6 +5,7 @@ module tb_cal_sar;
 
   localparam realtime PERIOD = 50.0;
   localparam int DONE_EDGE = 98;        // edge 1 is the first after release
+  localparam int DONE_AFTER_START = 95; // from the edge of cycle 0 to done
   localparam int WAIT_CYCLES = 32;
   localparam int BIT_CYCLES = 7;
   localparam int FIRST_CYCLE_EDGE = 3;  // two synchroniser edges come first
@@ -15,6 +16,7 @@ module tb_cal_sar;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp = 1'b0;
+  logic       bias_good = 1'b1;
   logic [8:0] code;
   logic       rst_cap, int_r, int_t, dump, rev, strobe, done, at_limit;
 
@@ -44,6 +46,8 @@ module tb_cal_sar;
   logic    checking = 1'b0;
   logic    after_done = 1'b0;
   int      edge_count;
+  int      sequence_start;              // edge of cycle 0, moved by the hold
+  int      hold_from, hold_to;          // edges on which the reset outputs are expected
   int      done_edge;
   int      sequence_errors;
   int      first_sequence_error;
@@ -91,14 +95,26 @@ module tb_cal_sar;
   always @(posedge clk)
     if (checking) begin
       edge_count++;
+      if (edge_count == sequence_start) begin
+        code_changes = 0;
+        int_r_pulses = 0;
+        int_t_pulses = 0;
+        strobe_pulses = 0;
+      end
       #1 if (done === 1'b1 && done_edge < 0)
         done_edge = edge_count;
     end
 
+  function automatic logic [16:0] expected_at(input int edge_number);
+    if (edge_number >= hold_from && edge_number <= hold_to)
+      return expected_outputs(-1, target);
+    return expected_outputs(edge_number - sequence_start, target);
+  endfunction
+
   always @(negedge clk)
-    if (checking && outputs !== expected_outputs(edge_count - FIRST_CYCLE_EDGE, target)) begin
+    if (checking && outputs !== expected_at(edge_count)) begin
       if (sequence_errors == 0)
-        first_sequence_error = edge_count - FIRST_CYCLE_EDGE;
+        first_sequence_error = edge_count;
       sequence_errors++;
     end
 
@@ -150,17 +166,27 @@ module tb_cal_sar;
 
   // CASES
 
-  task automatic run_case(input int target_code);
+  // bias_good is low for the first low_edges edges after the release, and
+  // drops again for drop_edges edges after edge drop_edge. Each change comes
+  // mid-cycle, and the synchroniser delays its effect by two edges.
+  task automatic run_case(input string name, input int target_code, input int low_edges = 0,
+                          input int drop_edge = 0, input int drop_edges = 0);
     string      reasons;
     logic [8:0] final_code;
     logic       final_limit;
+    int         edge_limit;
 
     target = target_code;
     reasons = "";
     rst_n = 1'b0;
+    bias_good = (low_edges == 0);
     repeat (3) @(posedge clk);
 
     edge_count = 0;
+    sequence_start = low_edges + FIRST_CYCLE_EDGE;
+    hold_from = 1;
+    hold_to = low_edges + FIRST_CYCLE_EDGE - 1;
+    edge_limit = EDGE_LIMIT + low_edges + drop_edges;
     done_edge = -1;
     sequence_errors = 0;
     int_r_pulses = 0;
@@ -179,7 +205,24 @@ module tb_cal_sar;
     #7 rst_n = 1'b1;
     checking = 1'b1;
 
-    for (int n = 0; n < EDGE_LIMIT && done !== 1'b1; n++)
+    fork
+      if (low_edges > 0) begin
+        wait (edge_count == low_edges);
+        @(negedge clk) #7 bias_good = 1'b1;
+      end
+      if (drop_edges > 0) begin
+        wait (edge_count == drop_edge);
+        @(negedge clk) #7 bias_good = 1'b0;
+        hold_from = drop_edge + FIRST_CYCLE_EDGE;
+        hold_to = drop_edge + drop_edges + FIRST_CYCLE_EDGE - 1;
+        wait (edge_count == drop_edge + drop_edges);
+        @(negedge clk) #7 bias_good = 1'b1;
+        wait (edge_count >= hold_from);
+        sequence_start = drop_edge + drop_edges + FIRST_CYCLE_EDGE;
+      end
+    join_none
+
+    for (int n = 0; n < edge_limit && done !== 1'b1; n++)
       @(negedge clk);
 
     #1 after_done = 1'b1;
@@ -191,9 +234,10 @@ module tb_cal_sar;
     after_done = 1'b0;
 
     if (done_edge < 0)
-      reasons = {reasons, $sformatf(" done never rose within %0d edges;", EDGE_LIMIT)};
-    else if (done_edge != DONE_EDGE)
-      reasons = {reasons, $sformatf(" done rose at edge %0d, expected %0d;", done_edge, DONE_EDGE)};
+      reasons = {reasons, $sformatf(" done never rose within %0d edges;", edge_limit)};
+    else if (done_edge != sequence_start + DONE_AFTER_START)
+      reasons = {reasons, $sformatf(" done rose at edge %0d, expected %0d;", done_edge,
+                                    sequence_start + DONE_AFTER_START)};
     if (final_code !== target_code[8:0])
       reasons = {reasons, $sformatf(" final code %0d;", final_code)};
     if (final_limit !== (target_code == 0 || target_code == 511))
@@ -222,27 +266,38 @@ module tb_cal_sar;
 
     if (reasons == "") begin
       passed++;
-      $display("PASS target_%0d", target_code);
+      $display("PASS %s", name);
     end else begin
       failed++;
-      $display("FAIL target_%0d:%s", target_code, reasons);
+      $display("FAIL %s:%s", name, reasons);
     end
   endtask
 
   initial begin
-    run_case(0);
-    run_case(1);
-    run_case(2);
-    run_case(37);
-    run_case(127);
-    run_case(128);
-    run_case(255);
-    run_case(256);
-    run_case(257);
-    run_case(300);
-    run_case(383);
-    run_case(510);
-    run_case(511);
+    run_case("target_0", 0);
+    run_case("target_1", 1);
+    run_case("target_2", 2);
+    run_case("target_37", 37);
+    run_case("target_127", 127);
+    run_case("target_128", 128);
+    run_case("target_255", 255);
+    run_case("target_256", 256);
+    run_case("target_257", 257);
+    run_case("target_300", 300);
+    run_case("target_383", 383);
+    run_case("target_510", 510);
+    run_case("target_511", 511);
+
+    // START-UP HOLD
+
+    // Held low for 2,000 cycles, as over a 100 us supply ramp, then released
+    run_case("hold_2000_cycles", 169, 2000);
+    run_case("hold_released_late", 300, 57);
+
+    // Drops of one and three cycles during the count and in mid-search
+    run_case("drop_during_count", 203, 0, 20, 1);
+    run_case("drop_mid_search", 152, 0, 60, 3);
+    run_case("drop_last_bit", 511, 0, 93, 1);
     $display("END tb_cal_sar %0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -11,6 +11,7 @@ module tb_cal_sar_reset;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;             // held high first, so the logic powers up unknown
   logic       cmp = 1'bx;
+  logic       bias_good = 1'bx;         // unknown until the detector's supply is up
   logic [8:0] code;
   logic       rst_cap, int_r, int_t, dump, rev, strobe, done, at_limit;
 
@@ -72,25 +73,31 @@ module tb_cal_sar_reset;
       reasons = {reasons, $sformatf(" outputs %h %s, expected %h;", outputs, when, RESET_OUTPUTS)};
   endtask
 
-  task automatic follow_to_done(input int target_code);
+  task automatic follow_to_done(input int target_code, input int hold_edges = 0);
     target = target_code;
     edge_count = 0;
     done_edge = -1;
-    for (int n = 0; n < EDGE_LIMIT && done !== 1'b1; n++)
+    if (hold_edges > 0) begin
+      repeat (hold_edges) @(posedge clk);
+      check_reset_state($sformatf("after %0d edges with bias_good low", hold_edges));
+      @(negedge clk);
+      #7 bias_good = 1'b1;
+    end
+    for (int n = 0; n < EDGE_LIMIT + hold_edges && done !== 1'b1; n++)
       @(negedge clk);
     repeat (10) @(posedge clk);
 
-    if (done_edge != DONE_EDGE)
-      reasons = {reasons, $sformatf(" done at edge %0d, expected %0d;", done_edge, DONE_EDGE)};
+    if (done_edge != DONE_EDGE + hold_edges)
+      reasons = {reasons, $sformatf(" done at edge %0d, expected %0d;", done_edge, DONE_EDGE + hold_edges)};
     if (code !== target_code[8:0])
       reasons = {reasons, $sformatf(" final code %0d, expected %0d;", code, target_code)};
   endtask
 
   // Release mid-cycle, away from both clock edges.
-  task automatic release_and_finish(input int target_code);
+  task automatic release_and_finish(input int target_code, input int hold_edges = 0);
     @(negedge clk);
     #7 rst_n = 1'b1;
-    follow_to_done(target_code);
+    follow_to_done(target_code, hold_edges);
   endtask
 
   task automatic report(input string name);
@@ -112,14 +119,16 @@ module tb_cal_sar_reset;
   initial begin
     reasons = "";
 
-    // Power-up with unknown state, then reset asserted mid-cycle
+    // Power-up with unknown state and bias_good unknown, then reset asserted
+    // mid-cycle, and the reference up 60 edges after the release
     repeat (4) @(posedge clk);
     #10 rst_n = 1'b0;
     #1 start_watch();
     check_reset_state("1 ns after reset");
     repeat (4) @(posedge clk);
-    check_reset_state("during reset");
-    release_and_finish(300);
+    check_reset_state("during reset with bias_good unknown");
+    bias_good = 1'b0;
+    release_and_finish(300, 60);
     report("reset_from_power_up");
 
     // Reset while the replica integrates onto CR
