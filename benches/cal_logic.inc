@@ -1,12 +1,13 @@
 * INPUT BRIDGES
 
-acal_in [clk_a rstn_a cmp_a] [sar_clk sar_rst_n sar_cmp] cal_sar_in
+acal_in [clk_a rstn_a cmp_a bias_good_a] [sar_clk sar_rst_n sar_cmp sar_bias_good] cal_sar_in
 .model cal_sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * CALIBRATION LOGIC
 
-* Outputs follow the module's port order, and a vector comes MSB first.
-acal_sar [sar_clk sar_rst_n sar_cmp]
+* Inputs and outputs each follow the module's port order, and a vector comes
+* MSB first.
+acal_sar [sar_clk sar_rst_n sar_cmp sar_bias_good]
 + [sar_code8 sar_code7 sar_code6 sar_code5 sar_code4 sar_code3 sar_code2 sar_code1 sar_code0
 +  sar_rst_cap sar_int_r sar_int_t sar_dump sar_rev sar_strobe sar_done sar_at_limit]
 + cal_sar_logic

@@ -44,7 +44,7 @@ rload iout vload 1k
 cload iout 0 0.5p
 vload vload 0 0.5
 
-xdut vdd 0 iin iout iref clk rst_n done at_limit clk_a rstn_a cmp_a
+xdut vdd 0 iin iout iref clk rst_n done at_limit clk_a rstn_a cmp_a bias_good_a
 + d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8
 + d_rst_cap d_int_r d_int_t d_dump d_rev d_strobe d_done d_at_limit causal_trim
 

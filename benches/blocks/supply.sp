@@ -72,7 +72,7 @@ cblk_all nin_all iin_all 10n
 rload_all iout_all vload_all 1k
 cload_all iout_all 0 0.5p
 vload_all vload_all 0 0.5
-xip vdd_all 0 iin_all iout_all iref_all clk rst_n done at_limit clk_a rstn_a cmp_a
+xip vdd_all 0 iin_all iout_all iref_all clk rst_n done at_limit clk_a rstn_a cmp_a bias_good_a
 + d0 d1 d2 d3 d4 d5 d6 d7 d8
 + d_rst_cap d_int_r d_int_t d_dump d_rev d_strobe d_done d_at_limit causal_trim
 
