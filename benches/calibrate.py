@@ -12,10 +12,11 @@ TRAN = """
 .param clock_pulses=0 t_rst={t_rst} itone=0 vrip=0 t_tone=1 t_rip=1
 {stimulus}
 .control
-save v(rst_n) v(done) v(at_limit) {bits} i(vsup)
+save v(rst_n) v(done) v(at_limit) v(bias_good_a) {bits} i(vsup)
 tran 0.5n {t_stop} 0 2n
 meas tran t_rst when v(rst_n)={half} rise=1
 meas tran t_done when v(done)={half} rise=1
+meas tran t_good when v(bias_good_a)={half} rise=1
 {bit_measures}
 meas tran at_limit_v find v(at_limit) at={t_end}
 meas tran i_idle avg i(vsup) from={t_idle} to={t_end}
@@ -77,6 +78,12 @@ def ac_deck(vdd, stimulus, code):
     return deck("* calibrate: response at the reset code and at the settled code", body, logic=False)
 
 
+def print_hold_lead(log):
+    """How long before the reset release the start-up hold lets go."""
+    values = measures(log, ["t_rst", "t_good"])
+    print(f"hold_lead_ns = {(values['t_rst'] - values['t_good']) * 1e9:.1f}")
+
+
 def main():
     vdd = float(environment("SIGNOFF_VDD"))
     stimulus = open("benches/stimulus.inc").read()
@@ -85,6 +92,7 @@ def main():
     values = measures(log, ["t_rst", "t_done", "at_limit_v", "i_idle"] + bit_names())
     code = code_from_bits([values[name] for name in bit_names()], vdd)
     settle = cycles(values["t_rst"], values["t_done"], PERIOD)
+    print_hold_lead(log)
     for line in log.splitlines():
         if line.startswith("walk"):
             print(line)

@@ -1,5 +1,8 @@
 * SUPPLY RAMP AND RIPPLE
-vsup vdd_clean 0 dc {vdd} pwl(0 0 1u {vdd})
+* A bench that needs a slower ramp sets t_ramp again after this file, because
+* the last .param of a name is the one that ngspice uses.
+.param t_ramp=1u
+vsup vdd_clean 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 vrip vdd vdd_clean sin(0 {vrip} 1meg {t_rip})
 
 * CLOCK AND RESET THROUGH 50 OHM, 100 PS EDGES
