@@ -8,10 +8,13 @@ from spicerun import BenchError, code_from_bits, cycles, environment, measures, 
 # the hold at ss_cold, where bias_good rises last.
 SLOW_RAMP = 12e-6
 SLOW_STOP = 17e-6
+NORMAL_STOP = calibrate.T_STOP
 
 
 def calibration(name, vdd, stimulus, t_stop):
     """Settled code, at_limit, cycles from rst_n and the bias_good rise of one transient."""
+    # tran_deck reads its stop time from calibrate's module, so it is set
+    # there before each deck is written.
     calibrate.T_STOP = t_stop
     log = run(name, calibrate.tran_deck(vdd, stimulus), minutes=30)
     values = measures(log, ["t_rst", "t_done", "t_good", "at_limit_v"] + calibrate.bit_names())
@@ -25,7 +28,7 @@ def main():
     stimulus = open("benches/stimulus.inc").read()
     slow = stimulus + f"\n.param t_ramp={SLOW_RAMP:g}\n"
 
-    code, _, settle, _ = calibration("startup_normal", vdd, stimulus, calibrate.T_STOP)
+    code, _, settle, _ = calibration("startup_normal", vdd, stimulus, NORMAL_STOP)
     slow_code, slow_limit, slow_settle, t_good = calibration("startup_slow", vdd, slow, SLOW_STOP)
 
     print(f"code = {code}")
