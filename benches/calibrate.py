@@ -18,10 +18,11 @@ TRAN = """
 .param clock_pulses=0 t_rst={t_rst} itone=0 vrip=0 t_tone=1 t_rip=1
 {stimulus}
 .control
-save v(rst_n) v(done) v(at_limit) {bits} i(vsup) v(d_strobe) v(d_int_r) v(xdut.cr) v(xdut.ct) {lines}
+save v(rst_n) v(done) v(at_limit) v(bias_good_a) {bits} i(vsup) v(d_strobe) v(d_int_r) v(xdut.cr) v(xdut.ct) {lines}
 tran 0.5n {t_stop} 0 2n
 meas tran t_rst when v(rst_n)={half} rise=1
 meas tran t_done when v(done)={half} rise=1
+meas tran t_good when v(bias_good_a)={half} rise=1
 {bit_measures}
 meas tran at_limit_v find v(at_limit) at={t_end}
 meas tran i_idle avg i(vsup) from={t_idle} to={t_end}
@@ -158,7 +159,7 @@ def ac_deck(vdd, stimulus, code):
 def trials_deck(vdd, codes):
     """The logic's trial codes, each run alone from its own operating point."""
     sources = [f"vd_code{bit} d_code{bit} 0 dc 0" for bit in range(9)]
-    instance = ["xdut vdd 0 iin iout iref clk rst_n done at_limit clk_a rstn_a cmp_a",
+    instance = ["xdut vdd 0 iin iout iref clk rst_n done at_limit clk_a rstn_a cmp_a bias_good_a",
                 "+ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8",
                 "+ d_rst_cap d_int_r d_int_t d_dump d_rev d_strobe d_done d_at_limit causal_trim"]
     runs = []
@@ -189,6 +190,12 @@ def butterworth_db(frequency):
     return -10 * math.log10(1 + (frequency / CUTOFF) ** 8)
 
 
+def print_hold_lead(log):
+    """How long before the reset release the start-up hold lets go."""
+    values = measures(log, ["t_rst", "t_good"])
+    print(f"hold_lead_ns = {(values['t_rst'] - values['t_good']) * 1e9:.1f}")
+
+
 def main():
     vdd = float(environment("SIGNOFF_VDD"))
     stimulus = open("benches/stimulus.inc").read()
@@ -197,6 +204,7 @@ def main():
     values = measures(log, ["t_rst", "t_done", "at_limit_v", "i_idle"] + bit_names())
     code = code_from_bits([values[name] for name in bit_names()], vdd)
     settle = cycles(values["t_rst"], values["t_done"], PERIOD)
+    print_hold_lead(log)
     for line in log.splitlines():
         if line.startswith("walk"):
             print(line)
