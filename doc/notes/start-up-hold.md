@@ -1,0 +1,76 @@
+# Start-up hold
+
+The calibration now waits for the references. A bias-good detector (design/bias_good.spice) sees a copy of the reference current at its full value and drives the logic's bias_good input through a kit buffer, as the other logic inputs are driven. The logic counts its 32 settling cycles only while bias_good is high and starts the search after them.
+
+## Design
+
+The detector hangs on vbs, the reference diode's gate line, and draws about 20 uA. It has two parts:
+
+- A test branch, in which a copy of the reference diode (4/2 um, 10 uA) pulls its current through a PMOS diode of 8/6.7 um. The diode takes more supply than any reference branch, so the branch carries its full current only once every reference is up.
+- A current comparator, in which a mirror of the test current works against 8.75 uA from vbs. The output rises once the test current passes 7/8 of its full value. A weak long NMOS holds the output low when no reference current flows, and the vbs sink holds it low while the test branch is starved.
+
+The logic synchronises bias_good with two flip-flops that share the reset synchroniser's asynchronous reset. A bias_good that is already high therefore arrives on the same edge as the reset release, and the normal sequence keeps its 98 cycles from rst_n to done. If bias_good falls before done, the logic goes back to the start of the count with the reset code and phases, and the search restarts once it is high again. After done the clock is stopped, so a later drop is not seen and only rst_n starts a new search.
+
+`make test` runs the logic cases for the hold: bias_good low for 2,000 cycles after rst_n (as over a 100 us ramp), a release 57 cycles late, and drops of one and three cycles during the count, in mid-search and at the last trial. The reset test holds bias_good unknown through the reset and low for 60 cycles after it, and sees no unknown output.
+
+## Cause
+
+Without a hold, the logic starts as soon as the buffered rst_n and clock reach the bridges' threshold, near 0.6 V of supply. With a slow ramp the whole search then runs on references that are not up. On the design without the hold (commit 0321ada), calibrate's transient with rst_n at 1.5 us and a longer ramp gave at tt (a scratch command bench that set t_ramp after the stimulus and called the calibrate bench's transient, not kept):
+
+| Ramp | Settled code | Trials |
+|---|---|---|
+| 1 us (normal bench) | 169 | 256, 128, 192, 160, 176, 168, 172, 170, 169 |
+| 10 us | 192 | 256, 128, 192, 224, 208, 200, 196, 194, 193 |
+| 12 us | 256 | 256, 384, 320, 288, 272, 264, 260, 258, 257 |
+| 15 us | 256 | same as 12 us |
+| 20 us | 256 | same as 12 us |
+| 40 us | 448 | 256, 384, 448, 480, 464, 456, 452, 450, 449 |
+
+Code 256 gives 11.67 MHz at tt, outside the specification's 5 %. At 10 us the error is 23 codes, inside it. 12 us is therefore the startup bench's slow ramp. The design review of the corners landing (finding 29) saw code 511 with a 100 us ramp.
+
+## Figures
+
+Detector bench (`signoff sim signoff/causal_trim.toml bias_good --corner CORNER -j 1`, schematic). The supply is ramped over 20 us with the references, the DAC at code 256 and the core. The references are the step (tap_hi - vcm), the segment (vth - vrst), vcm and the tail line, and each is taken as up once it stays within 1 % of its value at 1.08 V.
+
+| Corner | bias_good rises at | References up at | Margin | Current |
+|---|---|---|---|---|
+| tt | 0.987 V | 0.920 V | 66 mV | 20.0 uA |
+| ss_cold | 1.041 V | 0.937 V | 104 mV | 18.6 uA |
+| ff_hot | 0.944 V | 0.926 V | 18 mV | 21.0 uA |
+| ss, 1.08 V, 85 C | 1.045 V | 0.977 V | 68 mV | 18.6 uA |
+| ff, 1.32 V, -20 C | 0.956 V | 0.908 V | 47 mV | 21.4 uA |
+
+The last two rows were run with `--corner ss_cold --at temp=85` and `--corner ff_hot --at temp=-20`. A second detector with no reference current stays below 0.3 mV from 0.4 V of supply on. Below about 0.4 V every gate is under threshold and the buffer's output is not defined, but no logic runs there.
+
+The normal sequence is unchanged. Calibrate bench (`signoff sim signoff/causal_trim.toml calibrate --corner CORNER -j 1`, schematic):
+
+| Corner | Code | Cycles | fc | Power | bias_good ahead of rst_n |
+|---|---|---|---|---|---|
+| tt | 169 | 98 | 9.967 MHz | 2.536 mW | 608 ns |
+| ss_cold | 203 | 98 | 9.851 MHz | 2.235 mW | 464 ns |
+| ff_hot | 152 | 98 | 10.281 MHz | 2.897 mW | 711 ns |
+
+Codes and cutoffs are those of the sign-off run before the hold, and power rose by about 25 uW at tt.
+
+The supply bench's whole-IP transfer at tt (`signoff sim signoff/causal_trim.toml supply --corner tt -j 1`) is 8.99 uS against 8.95 uS without the detector. Tapping vbs directly gave 9.03 uS, so the detector takes vbs through a 10 kohm and 0.15 pF filter of its own.
+
+## Slow ramps
+
+The startup bench (`signoff sim signoff/causal_trim.toml startup --corner tt -j 1`) runs the normal calibration and a 12 us ramp with rst_n released at 1.5 us. Both land on code 169 at tt. bias_good rises at 0.989 V, 266 cycles after rst_n.
+
+The hold keeps the search off starved references, but with a slow ramp the search then runs close to the supply at which bias_good rises, and the code is the one that belongs to that supply. The calibration itself moves with the supply: at tt with a steady 1.08 V it settles at 192 and 10.19 MHz (`--at vdd=1.08`), against 169 and 9.97 MHz at 1.2 V. Single runs at tt outside CI, through a scratch command bench that called the startup bench's slow case with a longer ramp (not kept):
+
+| Ramp | bias_good rises at | Code | Trials |
+|---|---|---|---|
+| 12 us | 0.989 V | 169 | as the normal calibration |
+| 20 us | 0.987 V | 169 | as the normal calibration |
+| 40 us | 0.985 V | 192 | 256, 128, 192, 224, 208, 200, 196, 194, 193 |
+| 100 us | 0.984 V | 192 | 256, 128, 192, 224, 208, 200, 196, 194, 193 |
+
+Code 192 gives 10.46 MHz at 1.2 V and tt (.ac of the calibrate bench at that code), inside the specification by 37 kHz. The 20 us ramp is the slowest shown to land on the undisturbed code. For that code with a slower ramp, rst_n must be released after the supply has settled. No ramp ends at the top code as before. The 40 us and 100 us runs took 9 and 28 CPU-minutes.
+
+## Attempts at the detector
+
+1. An 8/2 um PMOS diode with a 19 kohm rppd in the test branch rose at 0.93 V at tt, 1.04 V at ss_cold and 0.85 V at ff_hot. A 0.2 V spread cannot fit between the references (about 0.93 V) and 1.05 V.
+2. A PMOS source from a diode line feeding an rppd and an NMOS diode, whose current was mirrored against a PMOS copy, spread as much (0.78 V at ff_hot to 0.98 V at ss_cold with a 55 kohm rppd). At low supply the diode line collapses first and the PMOS devices act as switches, so the output read high near 0.5 V of supply at ff_hot. Not kept.
+3. The diode at low current density, near its zero-temperature-coefficient point: 4/3.4 um rose at 0.99, 1.05 and 0.94 V. The 8/6.7 um diode rises at 0.987, 1.041 and 0.944 V and is kept. Its thinnest figures are the margin at ff_hot (18 mV) and the rise at ss, 1.08 V, 85 C (1.045 V, 5 mV inside the row's 1.05 V). Mismatch was not run.
