@@ -16,7 +16,6 @@ xgmr rep_inp rep_inn rep_out vbnr vbsr vbpr vcp vcn vdd vss gm_unit_pos
 xc1a n1 vss mim_x8
 xc1b n1 vss mim_x4
 xc1c n1 vss mim_x2
-xc1d n1 vss mim_x1
 xc2a n2 vss mim_x32
 xc2b n2 vss mim_x16
 xc2c n2 vss mim_x8
@@ -24,6 +23,7 @@ xc3a n3 vss mim_x32
 xc3b n3 vss mim_x32
 xc3c n3 vss mim_x16
 xc3d n3 vss mim_x4
+xc3e n3 vss mim_x1
 xc4a n4 vss mim_x32
 xc4b n4 vss mim_x32
 xc4c n4 vss mim_x16
