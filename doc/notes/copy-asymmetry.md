@@ -51,6 +51,8 @@ Each unit now drives tail a's gate from a small loop that follows the input.
 
 The half and above prints repeat the asymmetry at half and at 1.5 times the calibrated DAC current. They were not mapped to codes. The residual is not a fixed ratio, because the loop follows the tails' own conductance.
 
+The loop corrects the filter's drive only, where inn sits on its vcm line. The replica steps inn in its reversed window, and there the tails follow the source nodes as before. Driving the bench's positive unit on each gate in turn (scratch copy of the bench, 5 mV steps, tt), the G with inn driven is 5.8 % above the G with inp driven, against 6.0 % before. The replica therefore still reads about 2.9 % more G than the filter's copies have.
+
 The limit at ss 1.08 V 85 C is still the vcp generator's sink (xgps, see the note on the transconductor bias lines), and it gains because the calibrated tail current falls from 95.6 to 88.5 uA. The new devices keep at least 31.7 mV there (xrt). The DC current left at nodes 2 and 3 rises from 5.4 to 6.8 uA at ss 1.08 V 85 C (dc_node23_ua), because the PMOS mirror's two drains sit at different voltages.
 
 The tune_dac bench's tail probe copies the tail line (vbn4), which is still the loop's reference, and reads 0.061 % against 0.093 % before. We also read the sum of gm4's two tail currents in a scratch copy of that bench at tt, 150 ns after each search step, against its operating point at the new code. It is off by -0.10, -0.07 and +0.03 % after the steps to 128, 64 and 32, against +0.41, +0.64 and +0.76 % before, because the old tails followed the source nodes while the filter's nodes settled.
@@ -65,13 +67,15 @@ The whole-circuit benches were run once each on the design with the loop. The ca
 | thd at ss, bcs, -20 C: code, thd, gain | 112, -33.8 dBc, -0.87 dB (5b52af6) | 108, -35.07 dBc, -0.29 dB | `signoff sim crossings/crossings.toml thd --corner ss_bcs_cold -j 1` |
 | step overshoot, tt, ss_cold, ff_hot | 11.6, 11.3, 12.0 % | 13.46, 12.64, 14.10 % | `signoff sim signoff/causal_trim.toml step --corner tt -j 1` |
 
-The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limit, and the uncalibrated cutoff at code 256 moved from 11.67 to 11.35 MHz. The forward and feedback copies changed G in opposite directions and the node loads changed a little, and we have not split the move between them. The step overshoot rises because the feedback copies no longer damp the loops by 7 to 10 %, so the copies' excess phase now shows in full. It stays under the 15 % limit with 0.9 point of margin at ff_hot.
+The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limit, and the uncalibrated cutoff at code 256 moved from 11.67 to 11.35 MHz. Against the replica's reading, the forward copies keep their ratio while the feedback copies lose the 6 % by which they exceeded it, and the node loads changed a little. We have not split the cutoff's move between these. The step overshoot rises because the feedback copies no longer damp the loops by 7 to 10 %, so the copies' excess phase now shows in full. It stays under the 15 % limit with 0.9 point of margin at ff_hot.
 
 ## Attempts
 1. Tails of 48 by 2 um in place of 24 by 1 um (same W/L): 6.41 % at tt and 6.42 % at ff_hot, with the negative copy's phase 0.13 degree worse at tt. Not kept.
 2. Tails two and four times wider at the same length: worse, see the tail budget. Not kept.
 3. The loop with two sense devices (on inp and inn, sources joined) on both tail gates, and their drains on the tail gates with no follower: 0.02 to 0.24 % at tt and -0.27 to -0.81 % at ss 1.08 V 85 C, but the sense devices had -19 to +2 mV of margin at tt. Making them denser or shorter to lower their source put the quarter tails into triode at ss 1.08 V 85 C (-33 mV), where the loop overcorrects to -12.8 %. Replaced by the follower.
 4. The same loop with the follower and both tails on it: 0.045, 0.092, -0.086 and 0.091 % at tt, ss_cold, ff_hot and ss 1.08 V 85 C. The sense device on inn pumps the vcm line as the pair's second device does, so the sum of the copies' excess phase was 0.23 degree worse at tt than with tail a alone on the loop (see the note on the copies' excess phase). Replaced by the loop on tail a alone.
+
+6. One loop a tail, each sensing its own gate, with 12.5 uA followers, and the reference cascode xrc on vcn, because inn moves in the replica's reversed window. The asymmetry read 0.042, 0.091, -0.094 and 0.095 % at tt, ss_cold, ff_hot and ss 1.08 V 85 C, and the G with inn driven came within -0.51 to -1.06 % of the G with inp driven at the four, so the replica read the filter copies' G. At tt the calibrate bench settled at code 176 and 9.86 MHz (passband -0.18 dB, power 3.15 mW), thd read -42.87 dBc at tt and -46.52 dBc at ss_cold, and the lowest-code crossing -37.03 dBc at code 120. But vcn sits 36 mV below vcm at ss_cold and 57 mV above at ff_hot, so the tails' DC current no longer matched the folded sources that gm_bias's replica sets. At ff_hot with two, three and four times the calibrated DAC current the DC current at node 4 was -3.0, -6.6 and -12.6 uA (+1.4 to +1.6 uA before), and the step bench at ff_hot read a baseline of -35.5 uA and 0.78 % overshoot at code 511. Putting gm_bias's replica pair device on vcn as well took its PMOS source xrp to 29.5 mV at ff_hot. Not kept. The unit needs a static vcm of its own, as a pin from the core, before this can go in.
 
 ## Command
 

@@ -64,4 +64,6 @@ signoff sim signoff/causal_trim.toml calibrate --corner tt
 
 6. A larger compensation capacitor on the loop node (scratch decks built like the bench). At tt the two copies read -2.25 and -1.15 degrees with none, -2.31 and -1.05 with 81 um2, -2.38 and -0.93 with 169 um2, -2.50 and -0.75 with 324 um2 (the design), -2.68 and -0.46 with 625 um2, -2.87 and -0.17 with 1296 um2 and -2.81 and -0.29 with 2500 um2. With 625 um2 the negative copy reads -0.45, -0.46 and -0.38 degrees at ss_cold, ff_hot and ss 1.08 V 85 C, and the positive copy -2.47, -2.98 and -2.94, with the asymmetry unchanged. The negative row would close at every corner, but the positive copy loses 0.05 to 0.23 degree against the figures before the loop, the dependence on the capacitor is not monotonic, and we have not traced why the loop's speed moves the lag between the copies. Not kept.
 
+7. One loop a tail with the reference on vcn (attempt 6 in the note on the negative copy being stronger than the positive copy). The copies read -2.32 and -0.91 degrees at tt, -2.11 and -0.87 at ss_cold, -2.61 and -0.93 at ff_hot and -2.51 and -0.93 at ss 1.08 V 85 C. Not kept, for its DC currents.
+
 A capacitor on the source nodes leads the negative copy by about 0.17 degree per 50 fF (ideal capacitor in a scratch deck, tt). It is passive and does not follow the devices over the corners, so it was not used.

@@ -33,7 +33,8 @@ signoff sim crossings/crossings.toml thd --corner ss_bcs_cold
 1. Poly degeneration, as above. The crossing went from -25.0 to -34.72 dBc. Kept.
 2. rppd of 3.5 um instead of 3 um, for more tail current at the same G. The block bench gave 38.4 against 36.7 uA of tail current at the crossing, 4.6 % more, while gm_high_ratio fell from 1.69 to 1.61 at tt. A gain that small cannot close 0.3 dB of both harmonics, so it was not carried to the thd bench. Taken out.
 3. The tail gate loop (see the note on the negative copy being stronger than the positive copy) holds the sum of the tail currents against the source nodes' common-mode swing. With it the crossing reads -35.07 dBc at code 108 (second and third harmonics -40.2 and -36.7 dBc, gain -0.29 dB). The second harmonic was -35.7 dBc in the run of the final cut above, which points to the common-mode response as most of it. The third harmonic is now the larger, and the margin is 0.07 dB. tt reads -42.43 dBc at code 158 (-46.0 and -44.9 dBc, gain -0.17 dB). Kept.
-4. rppd of 3.5 um on top of attempt 3, for more tail current at the same G. The tail current at ss, 1.08 V, 85 C rose from 88.5 to 96.2 uA, the worst headroom there fell from 25.2 to 13.2 mV (xgps) and the loop's reference tail xrt fell to 21.1 mV, and the asymmetry at 1.5 times the calibrated current rose to 2.54 % (gm_unit bench). More overdrive at the same G does not fit the headroom at that crossing while vcm and the output stack stay as they are. Taken out.
+4. One loop a tail with the reference on vcn, so that the replica reads the filter copies' G: the code rose to 120 and the crossing read -37.03 dBc (gain -0.29 dB), with -42.87 dBc at tt and -46.52 dBc at ss_cold. Not kept, because its DC currents fail at ff_hot (see the note on the negative copy being stronger than the positive copy).
+5. rppd of 3.5 um on top of attempt 3, for more tail current at the same G. The tail current at ss, 1.08 V, 85 C rose from 88.5 to 96.2 uA, the worst headroom there fell from 25.2 to 13.2 mV (xgps) and the loop's reference tail xrt fell to 21.1 mV, and the asymmetry at 1.5 times the calibrated current rose to 2.54 % (gm_unit bench). More overdrive at the same G does not fit the headroom at that crossing while vcm and the output stack stay as they are. Taken out.
 
 ```
 signoff sim crossings/crossings.toml thd --corner ss_bcs_cold -j 1
