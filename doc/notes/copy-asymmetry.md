@@ -67,7 +67,7 @@ The whole-circuit benches were run once each on the design with the loop. The ca
 | thd at ss, bcs, -20 C: code, thd, gain | 112, -33.8 dBc, -0.87 dB (5b52af6) | 108, -35.07 dBc, -0.29 dB | `signoff sim crossings/crossings.toml thd --corner ss_bcs_cold -j 1` |
 | step overshoot, tt, ss_cold, ff_hot | 11.6, 11.3, 12.0 % | 13.46, 12.64, 14.10 % | `signoff sim signoff/causal_trim.toml step --corner tt -j 1` |
 
-The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limit, and the uncalibrated cutoff at code 256 moved from 11.67 to 11.35 MHz. Against the replica's reading, the forward copies keep their ratio while the feedback copies lose the 6 % by which they exceeded it, and the node loads changed a little. We have not split the cutoff's move between these. The step overshoot rises because the feedback copies no longer damp the loops by 7 to 10 %, so the copies' excess phase now shows in full. It stays under the 15 % limit with 0.9 point of margin at ff_hot.
+The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limit, and the uncalibrated cutoff at code 256 moved from 11.67 to 11.35 MHz. Against the replica's reading, the forward copies keep their ratio while the feedback copies go from about 3 % above it to about 3 % below, and the node loads changed a little. We have not split the cutoff's move between these. The step overshoot rises because the feedback copies no longer damp the loops by 7 to 10 %, so the copies' excess phase now shows in full. It stays under the 15 % limit with 0.9 point of margin at ff_hot.
 
 ## Attempts
 1. Tails of 48 by 2 um in place of 24 by 1 um (same W/L): 6.41 % at tt and 6.42 % at ff_hot, with the negative copy's phase 0.13 degree worse at tt. Not kept.
