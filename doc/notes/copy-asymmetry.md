@@ -51,6 +51,16 @@ Each unit now drives tail a's gate from a small loop that follows the input.
 
 The half and above prints repeat the asymmetry at half and at 1.5 times the calibrated DAC current. They were not mapped to codes. The residual is not a fixed ratio, because the loop follows the tails' own conductance.
 
+At the other crossings the gm_unit bench reads:
+
+| Crossing | copy_asymmetry_pct, before | now | headroom_min_mv, before | now |
+|---|---|---|---|---|
+| ss, bcs passives, -20 C | 6.49 | 0.108 | 27.9 | 26.9 |
+| ff, 1.08 V, 85 C | | -0.104 | 28.0 | 25.1 |
+| ff, wcs passives, 85 C | 8.19 | -0.232 | 17.5 | 20.2 |
+
+The worst device at ff, 1.08 V, 85 C is gm_bias's replica PMOS source (xrp), although the calibrated DAC current falls from 29.4 to 27.7 uA there. This was not traced.
+
 The loop corrects the filter's drive only, where inn sits on its vcm line. The replica steps inn in its reversed window, and there the tails follow the source nodes as before. Driving the bench's positive unit on each gate in turn (scratch copy of the bench, 5 mV steps, tt), the G with inn driven is 5.8 % above the G with inp driven, against 6.0 % before. The replica therefore still reads about 2.9 % more G than the filter's copies have.
 
 The limit at ss 1.08 V 85 C is still the vcp generator's sink (xgps, see the note on the transconductor bias lines), and it gains because the calibrated tail current falls from 95.6 to 88.5 uA. The new devices keep at least 31.7 mV there (xrt). The DC current left at nodes 2 and 3 rises from 5.4 to 6.8 uA at ss 1.08 V 85 C (dc_node23_ua), because the PMOS mirror's two drains sit at different voltages.
@@ -82,3 +92,4 @@ The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limi
     signoff sim signoff/causal_trim.toml gm_unit --corner tt -j 1
     signoff sim signoff/causal_trim.toml gm_unit --corner ss_cold --at temp=85 -j 1
     signoff sim signoff/causal_trim.toml tune_dac --corner tt -j 1
+    signoff sim crossings/crossings.toml gm_unit --corner ss_bcs_cold -j 1
