@@ -35,7 +35,7 @@ Each unit now drives tail a's gate from a small loop that follows the input.
 - The follower is level-shifted by its own Vgs, because a sense device with its drain on the tail gate would have no margin at tt (-9 to +2 mV).
 - The loop node carries a 324 um2 MIM capacitor for compensation. With it the tail gate's response to the input peaks 1.08 times at tt and 1.13 times at ss_cold, and not at all at ff_hot and at ss 1.08 V 85 C (scratch .ac from 1 MHz to 3 GHz).
 - Every new device is in the bench's headroom list.
-- The loop adds about 50 uA a unit at tt (a quarter tail twice and 25 uA of follower current). The power row was not rerun.
+- The loop adds about 50 uA a unit at tt (a quarter tail twice and 25 uA of follower current), and the power at tt rises from 2.51 to 2.92 mW (table below).
 
 | Figure (gm_unit bench) | tt | ss_cold | ff_hot | ss 1.08 V 85 C |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ The worst device at ff, 1.08 V, 85 C is gm_bias's replica PMOS source (xrp), alt
 
 The loop corrects the filter's drive only, where inn sits on its vcm line. The replica steps inn in its reversed window, and there the tails follow the source nodes as before. Driving the bench's positive unit on each gate in turn (scratch copy of the bench, 5 mV steps, tt), the G with inn driven is 5.8 % above the G with inp driven, against 6.0 % before. The replica therefore still reads about 2.9 % more G than the filter's copies have.
 
-The limit at ss 1.08 V 85 C is still the vcp generator's sink (xgps, see the note on the transconductor bias lines), and it gains because the calibrated tail current falls from 95.6 to 88.5 uA. The new devices keep at least 31.7 mV there (xrt). The DC current left at nodes 2 and 3 rises from 5.4 to 6.8 uA at ss 1.08 V 85 C (dc_node23_ua), because the PMOS mirror's two drains sit at different voltages.
+The limit at ss 1.08 V 85 C is still the vcp generator's sink (xgps, see the note on the transconductor bias lines), and it gains because the calibrated tail current falls from 95.6 to 88.5 uA. The new devices keep at least 31.7 mV there (xrt). The DC current left at nodes 2 and 3 rises from 5.4 to 6.8 uA at ss 1.08 V 85 C (dc_node23_ua). This was not traced.
 
 The tune_dac bench's tail probe copies the tail line (vbn4), which is still the loop's reference, and reads 0.061 % against 0.093 % before. We also read the sum of gm4's two tail currents in a scratch copy of that bench at tt, 150 ns after each search step, against its operating point at the new code. It is off by -0.10, -0.07 and +0.03 % after the steps to 128, 64 and 32, against +0.41, +0.64 and +0.76 % before, because the old tails followed the source nodes while the filter's nodes settled.
 
