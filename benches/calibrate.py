@@ -225,7 +225,8 @@ def main():
 
     text, counts = nodes_deck(vdd, code)
     log = run("calibrate_nodes", text)
-    names = ["c_plate", "c_cr_load", "c_ct_load", "g_replica", "i_replica_dc", "ladder", "step"]
+    names = ["c_plate", "c_cr_load", "c_ct_load", "g_replica", "i_replica_dc", "ladder", "step",
+             "nsum_level", "nsum_residual"]
     names += [f"y_{into}_{driven}_{int(f / 1e3)}k_{part}" for into in core_nodes.HELD
               for driven in core_nodes.NODES for f in core_nodes.FREQUENCIES for part in ("re", "im")]
     design = time_constants.designed_time_constants("design/filter.toml")

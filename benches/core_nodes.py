@@ -81,6 +81,8 @@ def admittance(values, into, driven, frequency):
 
 def figures(values, counts, period, cutoff_hz=10e6, design=None):
     """Node capacitances, copy gains and phases, replica gain ratios and node time constants."""
+    if abs(values["nsum_residual"]) > 0.1e-6:
+        raise BenchError(f"nsum held {values['nsum_residual'] * 1e6:.3f} uA off its own level")
     low, high = FREQUENCIES
     omega = 2 * math.pi * low
     plate = values["c_plate"]
@@ -113,6 +115,7 @@ def figures(values, counts, period, cutoff_hz=10e6, design=None):
     # The CDU's n path, from nsum's own admittance and its transfer to node 1
     gain_n = -admittance(values, "n1", "nsum", low) / -admittance(values, "nsum", "nsum", low)
     result["cdu_gain_n"] = abs(gain_n)
+    result["nsum_level_mv"] = values["nsum_level"] * 1e3
     gain_n_high = -admittance(values, "n1", "nsum", high) / -admittance(values, "nsum", "nsum", high)
     result["cdu_phase_n_deg"] = math.degrees(cmath.phase(gain_n_high))
 
@@ -154,6 +157,14 @@ def control(vdd, code, period):
              "let ladder = $vth - $vrst", "let step = $vhigh - $vlow", "print ladder step"]
     lines += [f"alter vh_{node} dc = $vmid" for node in NODES]
     lines += ["alter vh_cr dc = $vwin", "alter vh_ct dc = $vwin"]
+
+    # nsum sits at the CDU's n diode, not at vcm, so its source is moved until
+    # it carries no current; the diode's 0.6 mS makes each step shrink the error
+    # to about 0.4 of the last one.
+    lines += ['set vsum = "$vmid"', "repeat 8", "  alter vh_nsum dc = $vsum", "  op",
+              "  let tmp = $vsum + 1e3*i(vh_nsum)", '  set vsum = "$&tmp"', "end",
+              "alter vh_nsum dc = $vsum", "op", "let nsum_level = $vsum", "let nsum_residual = i(vh_nsum)",
+              "print nsum_level nsum_residual"]
 
     # Filter nodes, each driven alone
     for driven in NODES:

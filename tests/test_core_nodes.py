@@ -61,7 +61,8 @@ def test_open_core_without_the_core_fails():
 def ideal_values(g=400e-6, parasitic=100e-15, feedback_gain=1.0, gain_n=1.0, lag_degrees=0.0):
     """Admittances of an ideal core: every copy g, one lag on every copy, parasitic on every node."""
     values = {"c_plate": 100e-15, "c_cr_load": 200e-15, "c_ct_load": 200e-15,
-              "g_replica": g, "i_replica_dc": 1e-6, "ladder": 0.25, "step": 0.05}
+              "g_replica": g, "i_replica_dc": 1e-6, "ladder": 0.25, "step": 0.05,
+              "nsum_level": 0.45, "nsum_residual": 1e-9}
     y_diode = 1e-3
     for frequency in core_nodes.FREQUENCIES:
         omega = 2 * math.pi * frequency
@@ -123,6 +124,13 @@ def test_node_with_negative_loss_fails():
     values = ideal_values()
     values["y_n2_n2_1000k_re"] = 1e-6
     with pytest.raises(BenchError, match="n2"):
+        core_nodes.figures(values, COUNTS, 50e-9)
+
+
+def test_nsum_off_its_own_level_fails():
+    values = ideal_values()
+    values["nsum_residual"] = -2e-6
+    with pytest.raises(BenchError, match="nsum"):
         core_nodes.figures(values, COUNTS, 50e-9)
 
 
