@@ -58,7 +58,7 @@ xlr ibias vbs vbp vbnr vbsr vbpr vdd vss gm_lines
 xdvbp vdd vbp mim_x2               ; small, so the replica loop settles within a trial
 xdvbn ibias vss mim_x4
 xdvcp vdd vcp mim_x8               ; cascode gates held to their own rails
-xmvcp vdd vcp vdd vdd sg13_lv_pmos w=200u l=4u ng=40   ; 9 pF, the units pump vcp through the cascodes' Cgs
+xmvcp vdd vcp vdd vdd sg13_lv_pmos w=200u l=4u ng=4   ; 9 pF, the units pump vcp through the cascodes' Cgs
 xdvcn vcn vss mim_x8
 
 * WIRE LOAD ESTIMATES
