@@ -41,6 +41,11 @@ vcm_meas cr 0 dc 0 ac 1
 
 .csparam vdd_level={vdd}
 .control
+* Operating points by source stepping alone. It takes a third of the
+* iterations of gmin stepping here, and the direct iteration never converges.
+* The transient fallback is off, because its end state need not be an
+* operating point, so a failed one stops the run.
+optran 0 0 1 0 0 0
 setplot const
 set code_source = vd
 let search_bits = 0
