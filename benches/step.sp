@@ -29,8 +29,9 @@ vd_done d_done 0 dc 0
 vd_at_limit d_at_limit 0 dc 0
 
 * NORTON INPUT, 5 UA STEP WITH A 200 PS EDGE
-* The circuit starts from its operating point, so 0.3 us of flat base is enough.
-istep 0 nin pwl(0 0 0.3u 0 0.3002u 5u)
+* The circuit starts from its operating point and stays flat, so the base is
+* taken over the first 9 ns and the step follows at 10 ns.
+istep 0 nin pwl(0 0 10n 0 10.2n 5u)
 rsrc nin 0 100k
 csrc nin 0 0.2p
 cblk nin iin 10n
@@ -56,10 +57,10 @@ foreach step_code 0 256 511
   setplot const
   let code = $step_code
 .include benches/code_search.inc
-  tran 0.2n 1.8u
-  meas tran base avg i(vload) from=0.1u to=0.29u
-  meas tran peak max i(vload) from=0.3u to=1.6u
-  meas tran final avg i(vload) from=1.6u to=1.8u
+  tran 0.2n 1.51u
+  meas tran base avg i(vload) from=0 to=9n
+  meas tran peak max i(vload) from=10n to=1.31u
+  meas tran final avg i(vload) from=1.31u to=1.51u
   let os = 100*(peak - final)/(final - base)
   set os_value = "$&os"
   echo "overshoot_code$step_code = $os_value"
