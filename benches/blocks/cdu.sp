@@ -18,11 +18,6 @@ vz z vzs dc 0
 vzs vzs 0 dc 0.5
 
 .control
-* Operating points by source stepping alone. It takes a third of the
-* iterations of gmin stepping here, and the direct iteration never converges.
-* The transient fallback is off, because its end state need not be an
-* operating point, so a failed one stops the run.
-optran 0 0 1 0 0 0
 op
 let tmp = v(vcm)
 set vmid = "$&tmp"

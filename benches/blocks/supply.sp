@@ -78,11 +78,6 @@ xip vdd_all 0 iin_all iout_all iref_all clk rst_n done at_limit clk_a rstn_a cmp
 
 .csparam vdd_level={vdd}
 .control
-* Operating points by source stepping alone. It takes a third of the
-* iterations of gmin stepping here, and the direct iteration never converges.
-* The transient fallback is off, because its end state need not be an
-* operating point, so a failed one stops the run.
-optran 0 0 1 0 0 0
 setplot const
 let period = 50n
 
