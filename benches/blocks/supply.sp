@@ -78,6 +78,9 @@ xip vdd_all 0 iin_all iout_all iref_all clk rst_n done at_limit clk_a rstn_a cmp
 
 .csparam vdd_level={vdd}
 .control
+* The direct iteration never converges on these operating points, so it is
+* skipped. Gmin stepping discards its end state and starts afresh anyway.
+option noopiter
 setplot const
 let period = 50n
 
