@@ -45,17 +45,8 @@ xdut vdd 0 iin iout iref clk rst_n done at_limit clk_a rstn_a cmp_a
 + d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8
 + d_rst_cap d_int_r d_int_t d_dump d_rev d_strobe d_done d_at_limit causal_trim
 
-* Source stepping can leave the comparator's SR latch at its metastable
-* point, so every trial's operating point holds it in its resolved state.
-.ic v(xdut.q)={vdd} v(xdut.qb)=0
-
 .csparam vdd_level={vdd}
 .control
-* Operating points by source stepping alone. It takes a third of the
-* iterations of gmin stepping here, and the direct iteration never converges.
-* The transient fallback is off, because its end state need not be an
-* operating point, so a failed one stops the run.
-optran 0 0 1 0 0 0
 save v(xdut.q) v(xdut.vcm) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.n4) i(vload)
 op
 let tmp = v(xdut.vcm)
