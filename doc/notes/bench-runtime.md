@@ -1,45 +1,122 @@
 # Bench run time
 
-The sign-off run spent about 259 CPU-minutes in ngspice, two thirds of it in the mismatch, ripple and thd benches. Those benches spent most of their time on time points that the figures do not need: a maximum step forced down to the print step, a strobe phase simulated past its decision, a clock toggling for microseconds after the logic had stopped, and windows longer than the settled waveform needs. We cut those and kept every figure, the circuit, the corners and the stimulus levels.
+Almost all of a bench's CPU time is device evaluation. In one operating point of the whole circuit at tt the matrix load took 1.68 s of 1.82 s, and factorisation and solve took 0.12 s. A bench costs what its Newton iterations cost, which is the time points of its transients times their iterations, plus the iterations of every operating point. The extracted core multiplies the cost of each iteration (2.4 to 3 times with every finger a device), so the same cuts carry over to the extracted runs.
 
-## Changes
+We cut iterations in three places and kept the circuit, the corners, the stimulus, the sample count and every row:
 
-- mismatch. The trial search moved into benches/code_search.inc, which the step and dac benches also use to set their codes. Each trial runs with a 5 ns maximum step under LTE control instead of a forced 0.2 ns, and stops at 191 ns, 30 ns into the strobe and ahead of the strobe's falling edge. The comparator is read at 190 ns. It decides within 10 ns at every corner and crossing, and in every trial we printed it read the same at 180 ns as at 205 ns.
-- thd and ripple. The calibration still runs through cal_sar.sv. The maximum step is 2 ns, and the clock stops after 120 cycles, well after done at cycle 104, because the gated logic takes no further edge and each clock edge costs about 25 time points. The clock buffer and the logic share nothing with the filter but the ideal supply. The tone still starts at 7 us. THD is taken over 8 to 10 us. Ripple is taken over 8 to 10 us clean and 11 to 13 us with the ripple on from 10 us, which keeps the phase between tone and ripple of the earlier bench.
-- step. The step comes at 0.3 us instead of 1 us, and every window moves with it. The run starts from its operating point, so the base is flat from the start. The 0.2 ns step stays (see the attempts below).
-- dac. Only the code setting moved into the shared script. Its cost is unchanged (see the attempts below).
+- The default truncation tolerance in the decks that hold the logic (calibrate, thd, ripple).
+- Operating points by source stepping alone in the dac bench, and without the direct iteration in the supply bench.
+- A shorter flat base in the step bench.
+
+The MOS capacitors of the vcm lines (xmv in gm_vcm_line) and of vcp (xmvcp) now have 4 fingers instead of 40. This changes nothing in the schematic's run time, where a device is one instance whatever its finger count, but it takes 216 of the core's 990 fingers out of the extracted netlist (36 from each of the five vcm lines and from vcp).
+
+## Truncation tolerance
+
+ngspice cuts trtol from 7 to 1 in every deck that holds XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), which makes its truncation error check seven times tighter. The calibrate transient, thd and ripple hold the logic's bridges and d_cosim, and no other deck does. `set xtrtol=7` in the [spice] init of the configuration sets trtol back to its default in those decks. With reltol at 1e-4 the check is still ten times tighter than ngspice's defaults.
+
+At tt this took the calibrate transient from 22,922 to 13,694 time points and from 72,305 to 45,864 iterations, and the thd transient from 19,388 to 12,813 time points. Most of the points that remain follow the clock and phase edges, each a breakpoint after which the step restarts small. The 2 ns maximum step still bounds the tone windows.
+
+## Operating points
+
+The direct Newton iteration never converges on the whole circuit (tried up to 1,000 iterations), so every operating point falls back to dynamic gmin stepping, which took 978 to 1,078 iterations at tt. Source stepping reaches the same point in 354 to 455. Every analysis starts its operating point from scratch, and the dac bench takes 42 of them a run.
+
+The dac bench now runs `optran 0 0 1 0 0 0` in its control block: no direct iteration, no gmin stepping, source stepping, and no transient fallback. The fallback is switched off on purpose. Its end state after 10 us need not be an operating point, and when source stepping failed in the tune_dac bench the fallback gave tail errors of -40 to -70 % with nothing but notes in the log. With the fallback off, a failed operating point stops the run with an ngspice error, and the bench fails. If a design change makes source stepping fail there, the error reads "The operating point could not be simulated successfully", and deleting the optran line restores gmin stepping.
+
+On the step bench's operating point at tt the two methods agree to 21 nV on every filter node and to 2e-7 of the output current. Source stepping leaves the comparator's SR latch at its metastable point (q = qb = 0.594 V, against 1.2 V and 0 V from gmin stepping). The dac deck holds no comparator. A deck that starts a transient with the comparator in it must hold q and qb with `.ic`, which a transient's operating point keeps and releases at time zero.
+
+Source stepping is not robust everywhere, so every other bench keeps gmin stepping. It failed on the supply bench's first operating point at ss_cold and on every operating point of the tune_dac bench, whose behavioural sources decode the code with floor(). The supply bench only skips the direct iteration (`option noopiter`), which saves about 100 iterations an operating point.
+
+## Step bench
+
+The step now comes at 10 ns instead of 0.3 us, and the base is averaged over the first 9 ns. The circuit starts from its operating point and stays flat, so the base, peak and final value read the same. The windows after the step keep their length, because the 10 nF input coupling droops by about 0.1 % a microsecond and the final value must be taken at the same delay. The transient is 1.51 us at 0.2 ns instead of 1.8 us, 16 % fewer time points.
+
+## Figures before and after
+
+Every pair below was run on one netlist, the design of commit 0321ada copied aside with its benches. The finger counts were compared on a second copy that differs only in them. Commands are `signoff sim CONFIG BENCH --corner CORNER -j 1`, with `--samples 30` for mismatch, on configurations outside the project that list the copied netlist and each version of the benches. Every figure is schematic.
+
+| Bench | Corner | Figures | Before | After |
+|---|---|---|---|---|
+| thd | tt | code; gain_db; thd_dbc | 169; -0.8062; -42.105 | same |
+| thd | ss_cold | code; gain_db; thd_dbc | 203; -0.9202; -40.705 | same |
+| ripple | tt | code; output_ua; ripple_ua; rejection_db | 169; 18.227; 0.19224; 39.538 | same |
+| ripple | ff_hot | code; output_ua; ripple_ua; rejection_db | 152; 19.024; 0.11855; 44.108 | same |
+| calibrate | tt | code; settle_cycles; fc_mhz; fc_uncal_mhz; gain_1mhz_db; atten_40mhz_db; power_mw | 169; 98; 9.9665; 11.67; -0.7969; 48.316; 2.5081 | same |
+| calibrate | ss_cold | code; settle_cycles; fc_mhz; gain_1mhz_db; atten_40mhz_db; power_mw | 203; 98; 9.8513; -0.9015; 48.709; 2.2139 | same |
+| calibrate | ff_hot | code; settle_cycles; fc_mhz; gain_1mhz_db; atten_40mhz_db; power_mw | 152; 98; 10.281; -0.4973; 45.57; 2.858 | same |
+| step | tt | overshoot at codes 0, 256, 511 | 8.0351, 11.605, 10.601 | same |
+| dac | tt | step_max_pct; tune_down_pct; tune_up_pct | 1.1035; 50.869; 64.030 | 1.1034; 50.869; 64.030 |
+| dac | ss_cold | step_max_pct; tune_down_pct; tune_up_pct | 1.1232; 54.648; 50.973 | same |
+| dac | ff_hot | step_max_pct; tune_down_pct; tune_up_pct | 1.0844; 47.813; 73.956 | 1.0842; 47.813; 73.956 |
+| supply | ss_cold | code; y_total_us; y_rest_us | 165; 15.016; 0.4596 | 165; 15.016; 0.45959 |
+| mismatch, 30 samples | tt | tau_match (sigma) | 0.9447 % | 0.9447 % (bench unchanged) |
+
+The walk of the calibration (the code under trial at every strobe) was the same in every calibrate pair.
+
+MOS capacitors of 4 fingers against 40, gm_unit bench. The second value of each cell is at the row's crossing of 85 C and 1.08 V.
+
+| Corner | gr_node23 | gr_node1 | phase_pos_deg | phase_neg_deg | copy_asymmetry_pct |
+|---|---|---|---|---|---|
+| tt, 40 fingers | 103.34, 80.049 | 221.37, 202.23 | -2.5541, -2.8073 | -0.94485, -1.1032 | 7.0745, 8.4044 |
+| tt, 4 fingers | 103.34, 80.049 | 221.37, 202.23 | -2.5506, -2.8028 | -0.94193, -1.0996 | 7.0746, 8.4047 |
+| ss_cold, 40 fingers | 78.601, 59.154 | 251.39, 233.79 | -2.4229, -2.8076 | -0.88411, -1.0475 | 7.0531, 9.9467 |
+| ss_cold, 4 fingers | 78.601, 59.146 | 251.39, 233.79 | -2.4200, -2.8034 | -0.88170, -1.0442 | 7.0532, 9.9470 |
+| ff_hot, 40 fingers | 106.23, 83.678 | 173.26, 168.77 | -2.7461, -2.8494 | -1.0355, -1.1189 | 7.2736, 7.5441 |
+| ff_hot, 4 fingers | 106.23, 83.658 | 173.25, 168.76 | -2.7418, -2.8447 | -1.0320, -1.1151 | 7.2741, 7.5447 |
+
+Headroom moved by at most 1 uV. The calibrate bench at tt kept code 169 and read fc_mhz 9.9655 against 9.9665, gain_1mhz_db -0.7970 against -0.7969 and atten_40mhz_db 48.317 against 48.316.
+
+## CPU time
+
+CPU seconds are user time of one `signoff sim ... -j 1` at tt. The calibrate, thd, ripple, step and dac pairs were run one after the other with the same load, and the supply pair at ss_cold. Other runs on the shared machine moved the user time of one deck by up to 1.8 times between runs, so the iteration counts above are the firmer measure.
+
+| Bench | Runs in the whole run | CPU s before | CPU s after |
+|---|---|---|---|
+| calibrate | 3 | 157 | 102 |
+| thd | 3 | 176 | 105 |
+| ripple | 3 | 167 | 106 |
+| step | 3 | 121 | 108 |
+| dac | 6 (3 corners, and the planted fault at each) | 60 | 15 |
+| supply | 3 | 162 | 152 |
+| mismatch | 30 samples | 1,832 in all | unchanged |
+| gm_unit, both runs at tt | 3 | 15 | unchanged |
+| cdu, both runs at tt | 3 | 4 | unchanged |
+| replica | 3 | 80 | unchanged |
+| replica_droop | 3 | 47 | unchanged |
+| strongarm | 3 | 21 | unchanged |
+| gm_bias_loop | 3 | 27 | unchanged |
+| tune_dac | 3 | 35 | unchanged |
+
+`make test` took 1.8 CPU seconds.
+
+## Whole run
+
+Summed over its runs, with every bench at each corner costing what it cost at tt, the table gives 87.1 CPU-minutes before and 72.1 after on this machine, a ratio of 0.83. The whole .ci/run at commit 0321ada took 77 CPU-minutes, so we estimate about 64 CPU-minutes now on the schematic.
+
+The cases added in this round are not built yet. We estimate them at about 8 CPU-minutes on the same scale: a slow-ramp calibration at each corner (3 calibrate transients), each trial from its own operating point at each corner (27 operating points and short transients), and the passband at ss 1.08 V 85 C (one calibrate run). That gives about 72 CPU-minutes, just over the 70 aimed at. With the extracted core at 2.7 times (4-finger capacitors) on the benches that hold it, which is nearly all of them, the run would take about 190 CPU-minutes, over the 180 allowed.
+
+The mismatch run is now 42 % of the whole (30.5 of 72.1 CPU-minutes), and it is the next place to cut. Its samples spend about a third of their time in 12 operating points and the rest in 9 short trial transients.
+
+## Attempts that did not work
+
+1. KLU as the linear solver for every bench (`option klu`). The operating points converged this time, with one singular-matrix warning on an rppd's internal node before gmin stepping completed. The step bench took 127 s against 127 s with the same figures, and the thd bench had not finished after 534 s against 178 s and was stopped. The solver is about 7 % of an iteration here, so there is little to win. Not used.
+2. Source stepping in the mismatch bench, with the latch held by `.ic`. A sample took 49 s against 61 s, but in sample 20 the last trial (code 165) flipped and the code came out 164. tau_match read 0.9569 % against 0.9447 %. Every other sample kept its trials, and their ratio errors moved by at most 0.005 %. The flipped trial sat within a few microvolts of its threshold, but the figure got worse, so the bench keeps gmin stepping.
+3. Source stepping in the step bench, with the latch held by `.ic`. The base at code 0 moved from 2.9891 to 2.9898 uA and the overshoot at code 0 from 8.0351 to 8.0361 %, to save three operating points among 27,000 time points. Taken out.
+4. Source stepping in the tune_dac bench. It failed on every operating point, and the transient fallback gave dac_error_max_pct 69.996 against 0.0079. Taken out.
+5. Source stepping in the supply bench. At tt it gave the same figures, but at ss_cold the first operating point failed. Replaced by `option noopiter`.
+6. A 4 ns maximum step in thd with xtrtol at 7. The gain read -0.8066 dB against -0.8062 dB for about 4 % less time. Taken out.
+7. A 4 ns maximum step in the calibrate transient. The same figures at tt, and no saving could be shown under the machine's load. Not kept.
+8. A 10 ns maximum step in the mismatch trials (with source stepping). The same codes and ratio errors in 94 s against 95 s, because the truncation error already sets the step there. Not kept.
+9. thd and ripple from one calibrated transient. The tool names every figure by its bench (thd.thd_dbc, ripple.rejection_db), runs each bench's own deck, and lets benches share no results, so the two rows need two transients. The thd deck is the ripple deck without its last 3 us.
+
+## Earlier round
+
+The first round, on commit 4b3dda1, cut time points that no figure needs:
+
+- mismatch. The trial search moved into benches/code_search.inc, which the step and dac benches also use to set their codes. Each trial runs with a 5 ns maximum step under truncation error control instead of a forced 0.2 ns, and stops at 191 ns, 30 ns into the strobe and ahead of its falling edge. The comparator is read at 190 ns. It decides within 10 ns at every corner and crossing.
+- thd and ripple. The maximum step is 2 ns, and the clock stops after 120 cycles, well after done at cycle 104, because the gated logic takes no further edge. THD is taken over 8 to 10 us. Ripple is taken over 8 to 10 us clean and 11 to 13 us with the ripple on from 10 us.
+- step. The step came at 0.3 us instead of 1 us, and the run starts from its operating point. The 0.2 ns step stays, because a 1 ns step read 15.653 % against 15.472 % at code 511 on that design, and 0.3 ns saved no CPU time.
 - calibrate. The search transient runs with a 2 ns maximum step. Its clock keeps running, because the idle power includes the clock buffer.
 
-Note that `source` in ngspice 45 loads a file as a new circuit, so the shared script is pulled into each control block with `.include` instead. Its interface is the vector code, the vector search_bits, the variable code_source (the prefix of the nine code sources) and, for the mismatch bench alone, the variable probe.
+Note that `source` in ngspice 45 loads a file as a new circuit, so the shared script is pulled into each control block with `.include`. Its interface is the vector code, the vector search_bits, the variable code_source (the prefix of the nine code sources) and, for the mismatch bench alone, the variable probe.
 
-## Why the figures hold
-
-Every pair below was run on one netlist, so that changes to the circuits during the work could not enter the comparison. That is the design of commit 4b3dda1 copied aside, except for the dac row, which was run on the later working design. CPU seconds are user time of `signoff sim ... -j 1` on the shared machine, where the load from other runs moves them by up to 20 %.
-
-| Bench | Corner | Figure | Before | After | CPU s before | CPU s after |
-|---|---|---|---|---|---|---|
-| mismatch, 2 samples | tt | code; ratio_error_pct | 182, 168; -1.85175, -2.05688 | same | 283 | 214 |
-| mismatch, 2 samples | ss_cold | code; ratio_error_pct | 217, 200; -2.30812, -2.07358 | same | 366 | 206 |
-| thd | tt | thd_dbc; gain_db | -36.891; -0.6906 | -36.882; -0.6906 | 497 | 288 |
-| thd | ss_cold | thd_dbc; gain_db | -34.462; -0.7954 | -34.453; -0.7954 | 620 | 302 |
-| ripple | tt | rejection_db; output_ua | 35.489; 18.471 | 35.487; 18.471 | 633 | 305 |
-| ripple | ss_cold | rejection_db; output_ua | 31.404; 18.250 | 31.403; 18.250 | 680 | 305 |
-| step | tt | overshoot at codes 0, 256, 511 | 8.4416, 14.260, 15.472 | same | 285 | 209 |
-| dac | tt | step_max_pct; tune_down_pct; tune_up_pct | 1.1035; 50.869; 64.030 | same | 139 | 104 (same analyses, so the difference is load) |
-| calibrate | tt | code; settle_cycles; fc_mhz; gain_1mhz_db; power_mw | 192; 98; 9.9726; -0.679; 2.2059 | same | 404 | 297 |
-
-- The compared voltage V(CR) - V(CT) at each mismatch trial's strobe moved by 5 to 16 uV, against 0.54 mV a code and a nearest trial 0.1 mV from its decision.
-- THD moves by 0.01 dB because the window is earlier and the second harmonic still creeps by about 0.003 dB a microsecond. The gain does not move.
-- The ripple figure is the same with the disturbed window 1 us or 3 us after the ripple starts (35.489 and 35.492 dB at tt).
-
-## Attempts
-
-1. Step bench with a 1 ns maximum step: overshoot 8.450, 14.356 and 15.653 % (tt), against 8.4416, 14.260 and 15.472 %, in a quarter of the time. Taken out, because the row sits at its limit and 0.18 % is too much of that.
-2. Step bench with a 0.3 ns maximum step: 15.483 % at code 511 (tt), a third fewer time points but no less CPU time. Taken out.
-3. thd and ripple with the code found by the bench-source search of the mismatch bench and the tone run from the operating point at that code: 99 and 125 CPU seconds at tt, but the code came out 181 against the logic's 192, and THD read -38.685 dBc. Taken out (see the note on the trim search against the logic's calibration).
-4. dac bench with one nested dc sweep of the replica inputs a code (four points from one operating point) in place of two operating points: the same figures on the copied netlist (tune_up_pct 64.010 against 64.011) in 73 s against 132 s, but on the design as changed later the sweep returned a single point at every code and the bench printed nothing. The sweep most likely stops because its end value, rounded through a string, falls just short of the start plus the step. Taken out.
-5. KLU as the linear solver for the whole circuit: its operating point ran into singular matrices and failed gmin stepping. Not used.
-
-## Commands
-
-The pairs were run as `signoff sim CONFIG BENCH --corner CORNER -j 1`, with `--samples 2` for mismatch, on a configuration outside the project that lists the copied netlist and both versions of each bench. The finished benches were then run once each on the working design with `signoff sim signoff/causal_trim.toml BENCH --corner tt -j 1`.
+Two attempts of that round did not work. The thd and ripple benches at the code of a bench-source search landed on code 181 against the logic's 192 (THD -38.685 dBc). The dac bench with one nested dc sweep a code returned one point a code on a later design and printed nothing.
