@@ -63,7 +63,7 @@ MOS capacitors of 4 fingers against 40, gm_unit bench. The second value of each 
 | ff_hot, 40 fingers | 106.23, 83.678 | 173.26, 168.77 | -2.7461, -2.8494 | -1.0355, -1.1189 | 7.2736, 7.5441 |
 | ff_hot, 4 fingers | 106.23, 83.658 | 173.25, 168.76 | -2.7418, -2.8447 | -1.0320, -1.1151 | 7.2741, 7.5447 |
 
-Headroom moved by at most 1 uV. The calibrate bench at tt kept code 169 and read fc_mhz 9.9655 against 9.9665, gain_1mhz_db -0.7970 against -0.7969 and atten_40mhz_db 48.317 against 48.316.
+Headroom moved by at most 1 uV. The calibrate bench at tt kept code 169 and read fc_mhz 9.9655 against 9.9665, gain_1mhz_db -0.7970 against -0.7969 and atten_40mhz_db 48.317 against 48.316. The finished benches on the design with 4 fingers (`signoff sim signoff/causal_trim.toml BENCH --corner tt -j 1`) read 11.600 % overshoot against 11.605 %, and thd at code 169 -0.8064 dB gain and -42.104 dBc against -0.8062 dB and -42.105 dBc.
 
 ## CPU time
 
