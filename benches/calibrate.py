@@ -232,6 +232,12 @@ def main():
     design = time_constants.designed_time_constants("design/filter.toml")
     terms = core_nodes.figures(measures(log, names), counts, PERIOD, CUTOFF, design)
 
+    # The replica's reading of each kind of unit enters the plates as a designed term
+    ratio = time_constants.load_terms("design/filter.toml")["forward_ratio"]
+    for name, pair in (("gm12", ratio[0:2]), ("gm34", ratio[2:4])):
+        designed = 100 * (2 / sum(pair) - 1)
+        terms[f"replica_{name}_term_error_pct"] = terms[f"replica_vs_{name}_pct"] - designed
+
     print(f"code = {code}")
     print(f"at_limit = {int(values['at_limit_v'] > vdd / 2)}")
     print(f"settle_cycles = {settle}")

@@ -4,13 +4,13 @@
 .include design/cdcta_core.spice
 .include design/causal_trim.spice
 .include benches/cal_logic.inc
-.param clock_pulses=120 t_rst=1.5u itone=20u vrip=20m t_tone=7u t_rip=10u
+.param clock_pulses=150 t_rst=1.5u itone=20u vrip=20m t_tone=8.5u t_rip=11.5u
 .include benches/stimulus.inc
 
 .csparam vdd_level={vdd}
 .control
 save i(vload) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7) v(xdut.code8)
-tran 0.5n 13u 0 2n
+tran 0.5n 14.5u 0 2n
 
 .include benches/settled_code.inc
 

@@ -73,9 +73,9 @@ if __name__ == "__main__":
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         if sys.argv[1:2] == ["thd"]:
-            thd_main(os.path.join(folder, "thd.dat"), 20e-6, 1e6, 8e-6, 2)
+            thd_main(os.path.join(folder, "thd.dat"), 20e-6, 1e6, 9.5e-6, 2)
         elif sys.argv[1:2] == ["ripple"]:
-            ripple_main(os.path.join(folder, "ripple.dat"), 1e6, 8e-6, 11e-6, 2)
+            ripple_main(os.path.join(folder, "ripple.dat"), 1e6, 9.5e-6, 12.5e-6, 2)
         else:
             raise SpectrumError("usage: spectrum.py thd|ripple")
     except SpectrumError as error:

@@ -6,8 +6,8 @@ vsup vdd_clean 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 vrip vdd vdd_clean sin(0 {vrip} 1meg {t_rip})
 
 * CLOCK AND RESET THROUGH 50 OHM, 100 PS EDGES
-* clock_pulses = 0 keeps the clock running. The tone benches stop it after 120
-* cycles, well after done, because the gated logic takes no further edge and
+* clock_pulses = 0 keeps the clock running. The tone benches stop it after 150
+* cycles, once done has risen, because the gated logic takes no further edge and
 * each edge costs the transient about 25 time steps.
 vclk clk_src 0 pulse(0 {vdd} 1.2u 100p 100p 24.9n 50n {clock_pulses})
 rclk clk_src clk 50

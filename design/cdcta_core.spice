@@ -13,12 +13,11 @@ xgm4 n4 vcm4 iout n3 vbn4 vbs4 vbp4 vcp vcn vdd vss gm_pm
 xgmr rep_inp rep_inn rep_out vbnr vbsr vbpr vcp vcn vdd vss gm_unit_pos
 
 * INTEGRATING CAPACITORS, node parasitics included in the counts
-xc1a n1 vss mim_x8
-xc1b n1 vss mim_x4
-xc1c n1 vss mim_x2
+xc1a n1 vss mim_x16
 xc2a n2 vss mim_x32
 xc2b n2 vss mim_x16
 xc2c n2 vss mim_x8
+xc2d n2 vss mim_x1
 xc3a n3 vss mim_x32
 xc3b n3 vss mim_x32
 xc3c n3 vss mim_x16
@@ -27,8 +26,7 @@ xc3e n3 vss mim_x1
 xc4a n4 vss mim_x32
 xc4b n4 vss mim_x32
 xc4c n4 vss mim_x16
-xc4d n4 vss mim_x4
-xc4e n4 vss mim_x2
+xc4d n4 vss mim_x8
 xcra cr vss mim_x16
 xcrb cr vss mim_x8
 xcrc cr vss mim_x4

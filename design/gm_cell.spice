@@ -24,5 +24,5 @@ xcbp vdd vbpk mim_x8
 .subckt gm_vcm_line vcm vcmk vss
 xrv vcm vcmk vss rppd w=1u l=9u
 xdv vcmk vss mim_x16
-xmv vss vcmk vss vss sg13_lv_nmos w=200u l=4u ng=4     ; 9 pF, short fingers keep the channel's RC out of the band
+xmv vss vcmk vss vss sg13_lv_nmos w=200u l=4u ng=4     ; 9 pF, a 4 um channel keeps its RC out of the band
 .ends gm_vcm_line
