@@ -40,11 +40,10 @@ vcm_meas cr 0 dc 0 ac 1
 
 .csparam vdd_level={vdd}
 .control
-* Operating points by source stepping alone. It takes a third of the
-* iterations of gmin stepping here, and the direct iteration never converges.
-* The transient fallback is off, because its end state need not be an
-* operating point, so a failed one stops the run.
-optran 0 0 1 0 0 0
+* The direct iteration never converges on this circuit, so it is skipped.
+* Source stepping alone, a third of the iterations, failed at ss_cold once
+* every unit had its tail gate loop.
+option noopiter
 setplot const
 set code_source = vd
 let search_bits = 0

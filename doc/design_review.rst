@@ -148,3 +148,57 @@ Cases found while closing the corners
    * - Passband -0.80 dB at tt and -1.29 dB at ss 1.08 V 85 C, falling with the code
      - a negative unit's feedback output is 7 to 10 % stronger than its forward output, because the tails turn the sources' common mode into current of one sign in both devices; longer tails gave 6.4 %
      - row copy_asymmetry on the gm_unit block bench (7.05 to 7.27 % in the sign-off run of commit b166dca), listed
+
+Review of the corners landing
+-----------------------------
+
+The corners landing met every binding row at the three corners, but by plate counts fitted against terms that the design equations left out. Its review found nine cases (22 to 30), and a reading of the repairs added five more (31 to 35). Figures are from the schematic, from the sign-off run named in the README unless a development run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - 22: the replica was driven differentially, so it calibrated a G that no filter copy has (-3.4 % at tt)
+     - the replica's input swings between taps above and below vcm while its other gate sits on a vcm line of its own, as every filter unit is driven; the tap below vcm hangs from a cascoded copy of the step source; the positive unit's unused drain got its own folded source, so the pair splits its tail as the negative unit's does
+     - rows replica_vs_gm12 and replica_vs_gm34 on the calibrate bench, which hold the replica's reading of each kind of unit to its designed value in the plate rule within 0.5 %
+   * - 23: the cutoff was a fit; node time constants were 1.10 to 1.37 times their design values and the response was not Butterworth
+     - every term is measured at the settled code by the calibrate bench's node deck (copy gains and phases, node parasitics and losses, the CDU's n path, CR's and CT's loads, the windows' balance); the time-constant script fits the node totals to the Butterworth magnitude with those terms and sets each node's plates as its total less its parasitic capacitance
+     - rows tau_node1 to tau_node4 (parasitic share of the MIM corner plus half a plate), shape_5mhz, shape_20mhz and group_delay on the calibrate bench; group_delay is listed
+   * - 24: 2.1 % of cutoff margin left for the extraction
+     - findings 22 and 23 first; the same plate rule applies to the extracted parasitics
+     - cutoff rows at the three corners; the extraction is the next step
+   * - 25: the copy asymmetry set the passband loss, -1.29 dB at ss 1.08 V 85 C
+     - each unit drives one tail's gate from a local loop that follows the input, so the sum of the tail currents holds still under the single-gate drive; a tail cascode did not fit the headroom
+     - rows copy_asymmetry, copy_asymmetry_hot_low_supply, copy_asymmetry_half and copy_asymmetry_above on the gm_unit bench, and passband_hot_low_supply on the calibrate bench
+   * - 26: THD -33.8 dBc at the lowest-code crossing
+     - the tail gate loop and the positive unit's folded drain; no further change
+     - crossing table (thd at ss devices with bcs passives, -20 C)
+   * - 27: a trial read wrong after the first large code step, because vcp and vbp had not settled
+     - seven reset cycles after every code move instead of three; the search ends 134 cycles after rst_n
+     - row trial_settling and the line prints on the calibrate bench, listed
+   * - 28: the replica's output carried 3.0 uA of DC against 8.8 uA of signal, so CR and CT swung unequally
+     - the positive unit's folded unused drain took the DC to 0.9 uA; the vth hold current is sized to the replica's draw in the park cycle (8.6 uA)
+     - prints swing_cr_mv, swing_ct_mv and replica_dc_ua on the calibrate bench; row ct_step on the replica bench
+   * - 29: with a slow supply ramp and rst_n released early, the search ran on references that were not up
+     - a bias-good detector holds the logic's count until a copy of the reference current is at its full value, and a drop restarts the search
+     - rows slow_ramp_code on the startup bench (12 us ramp at tt), hold_lead on the calibrate bench, bias_good_margin, bias_good_rise and bias_good_idle on the bias_good bench; logic testbench cases for the hold
+   * - 30: a drawn core would not fit CI on two cores
+     - MOS capacitors of four fingers, the default truncation tolerance in the decks that hold the logic, source stepping in the dac bench, a shorter step bench
+     - the CPU time of the whole run in the closing note; the run-time note
+   * - 31: a passive lead cannot track the copies' lag over the corners
+     - no lead; the lag that stays enters the node totals from its measured value
+     - rows tau_node1 to tau_node4 and cutoff at the three corners
+   * - 32: the tail serves asymmetry, phase and headroom at once, and the replica, asymmetry and plate parts move the cutoff together
+     - the tail kept, its current held by the loop; the three parts landed together
+     - as for findings 22, 23 and 25
+   * - 33: node 1 holds about 25 % non-MIM capacitance, so a flat time-constant row fails while the cutoff holds
+     - each node's row is its parasitic share times the 10 % MIM corner plus half a plate
+     - rows tau_node1 to tau_node4
+   * - 34: a supply detector spreads 0.1 V, and a counting hold over a 100 us ramp exceeds the settle row
+     - the detector sees the reference current, and the settle count starts at rst_n once the hold is released
+     - rows hold_lead, settle and slow_ramp_code
+   * - 35: the schematic run could not take the added cases within 60 CPU-minutes
+     - cheaper benches, as for finding 30
+     - the CPU time of the whole run in the closing note

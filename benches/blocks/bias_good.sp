@@ -9,7 +9,7 @@ vs_good vdd_good vdd dc 0
 
 * REFERENCES, DAC AND CORE AT THE RESET CODE
 iref vdd iref 10u
-xbias iref vcm tap_hi vrst vth idac icdu vbs vdd 0 bias
+xbias iref vcm tap_hi tap_lo vrst vth idac icdu vbs vdd 0 bias
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idac ibias vdd 0 tune_dac
 xcore iin iout vcm ibias vbs icdu rep_inp rep_inn rep_out cr ct vdd vdd 0 cdcta_core
 xb0 code0 0 vdd 0 sg13g2_buf_1

@@ -1,12 +1,29 @@
 # causal-trim
 
-causal-trim is a self-calibrating fourth-order Butterworth current-mode low-pass filter with a 10 MHz cutoff for the IF channel of a receiver, on IHP SG13G2 (sg13_lv devices, 1.2 V). One CDCTA, a current differencing unit and four current-tuned transconductors with grounded MIM capacitors, forms the multiple-loop feedback structure with f11 = f12 = f23 = f34 = 1. At start-up a replica transconductor integrates a ladder step onto CR and, reversed, onto CT, a StrongARM comparator compares the two, and SAR logic in SystemVerilog sets one 9-bit tail-current code that every transconductor shares. The code is then held and the logic's clock stops.
+causal-trim is a self-calibrating fourth-order Butterworth current-mode low-pass filter with a 10 MHz cutoff for the IF channel of a receiver, on IHP SG13G2 (sg13_lv devices, 1.2 V). One CDCTA, a current differencing unit and four current-tuned transconductors with grounded MIM capacitors, forms the multiple-loop feedback structure with f11 = f12 = f23 = f34 = 1. At start-up a replica transconductor, driven on one gate as the filter drives its units, integrates a ladder step above vcm onto CR and a step below vcm onto CT, a StrongARM comparator compares the two, and SAR logic in SystemVerilog sets one 9-bit tail-current code that every transconductor shares. A bias-good detector holds the search until the references are up. The code is then held and the logic's clock stops.
 
 ```
 iin -> CDU p   z = node 1 (C1) -> gm1 -> node 2 (C2) -> gm2 -> node 3 (C3) -> gm3 -> node 4 (C4) -> gm4 -> iout
        CDU n <- gm1 out2 (+), gm2 out2 (+);   gm3 out2 (-) -> node 2;   gm4 out2 (-) -> node 3
 iref -> bias -> vcm, ladder taps, vrst, vth     tune_dac <- code[8:0]     replica gmr -> CR / CT -> strongarm -> cal_sar
+vbs -> bias_good -> cal_sar (hold)
 ```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, shared by the analog blocks and the logic |
+| iin | input | signal current into the CDU's p input |
+| iout | output | filtered current, into a node near 0.5 V |
+| iref | input | 10 uA reference current, sunk by the IP |
+| clk | input | 20 MHz calibration clock |
+| rst_n | input | low resets the logic; a rising edge starts a calibration |
+| done | output | high once the code is held and the logic's clock has stopped |
+| at_limit | output | high when the search ended at code 0 or 511 |
+| code[8:0] | output | the settled code, for readback |
+
+The search starts once rst_n is high and the internal bias-good signal has risen, and done follows 134 cycles after the later of the two (at most 135 in the sign-off run). A drop of bias-good before done restarts the search. rst_n may be released while the supply still ramps. The startup bench shows a 12 us ramp with rst_n released 1.5 us into it landing on the code of the normal calibration at tt in every sign-off run, and a 20 us ramp did so once on the design before the settling cycles of the note on trials on settled bias. For slower ramps rst_n must be released after the supply has settled, because the code that the search finds at a supply on its way up is that supply's code.
 
 ## Results
 

@@ -9,7 +9,7 @@ The detector hangs on vbs, the reference diode's gate line, and draws about 20 u
 - A test branch, in which a copy of the reference diode (4/2 um, 10 uA) pulls its current through a PMOS diode of 8/6.7 um. The diode takes more supply than any reference branch, so the branch carries its full current only once every reference is up.
 - A current comparator, in which a mirror of the test current works against 8.75 uA from vbs. The output rises once the test current passes 7/8 of its full value. A weak long NMOS holds the output low when no reference current flows, and the vbs sink holds it low while the test branch is starved.
 
-The logic synchronises bias_good with two flip-flops that share the reset synchroniser's asynchronous reset. A bias_good that is already high therefore arrives on the same edge as the reset release, and the normal sequence keeps its 98 cycles from rst_n to done. If bias_good falls before done, the logic goes back to the start of the count with the reset code and phases, and the search restarts once it is high again. After done the clock is stopped, so a later drop is not seen and only rst_n starts a new search.
+The logic synchronises bias_good with two flip-flops that share the reset synchroniser's asynchronous reset. A bias_good that is already high therefore arrives on the same edge as the reset release, and the normal sequence keeps its length from rst_n to done (98 cycles when the hold was added, 134 since the settling cycles of the note on trials on settled bias). If bias_good falls before done, the logic goes back to the start of the count with the reset code and phases, and the search restarts once it is high again. After done the clock is stopped, so a later drop is not seen and only rst_n starts a new search.
 
 `make test` runs the logic cases for the hold: bias_good low for 2,000 cycles after rst_n (as over a 100 us ramp), a release 57 cycles late, and drops of one and three cycles during the count, in mid-search and at the last trial. The reset test holds bias_good unknown through the reset and low for 60 cycles after it, and sees no unknown output.
 
@@ -56,7 +56,7 @@ The supply bench's whole-IP transfer at tt (`signoff sim signoff/causal_trim.tom
 
 ## Slow ramps
 
-The startup bench (`signoff sim signoff/causal_trim.toml startup --corner tt -j 1`) runs the normal calibration and a 12 us ramp with rst_n released at 1.5 us. Both land on code 169 at tt. bias_good rises at 0.989 V, 266 cycles after rst_n.
+The startup bench (`signoff sim signoff/causal_trim.toml startup --corner tt -j 1`) runs the normal calibration and a 12 us ramp with rst_n released at 1.5 us. Both land on code 169 at tt. bias_good rises at 0.989 V, 266 cycles after rst_n. With the settling cycles, the replica drive and the tail gate loop of the later changes the same bench gave code 187 for both at tt, with the slow ramp done 302 cycles after rst_n.
 
 The hold keeps the search off starved references, but with a slow ramp the search then runs close to the supply at which bias_good rises, and the code is the one that belongs to that supply. The calibration itself moves with the supply: at tt with a steady 1.08 V it settles at 192 and 10.19 MHz (`--at vdd=1.08`), against 169 and 9.97 MHz at 1.2 V. Single runs at tt outside CI, through a scratch command bench that called the startup bench's slow case with a longer ramp (not kept):
 
