@@ -5,24 +5,8 @@ xm2 db inn sb vss sg13_lv_nmos w=80u l=1u ng=16
 xmr sa sb vss rppd w=2u l=3u                 ; poly, so the source swing cannot modulate it
 
 * TAILS, FOLLOW THE CODE
-xmta sa tail vss vss sg13_lv_nmos w=24u l=1u ng=4  ; drain capacitance here sets the copies' phase, so no larger
+xmta sa vbn vss vss sg13_lv_nmos w=24u l=1u ng=4  ; drain capacitance here sets the copies' phase, so no larger
 xmtb sb vbn vss vss sg13_lv_nmos w=24u l=1u ng=4
-
-* TAIL GATE LOOP
-* The loop moves tail a's gate against the input. The two source nodes'
-* swings add up to the input, so the sum of the tail currents holds still
-* under the single-gate drive.
-xsa loop inp sense vss sg13_lv_nmos w=20u l=1u ng=4   ; quarter of a pair device, its source follows the input
-xst sense tail vss vss sg13_lv_nmos w=6u l=1u         ; quarter tail, drawn as xrt
-xpl loop ref vdd vdd sg13_lv_pmos w=32u l=2u ng=4
-xcl loop vss cap_cmim w=18u l=18u                      ; loop compensation, the follower's pole sits near 300 MHz
-xfl vdd loop tail vss sg13_lv_nmos w=20u l=0.5u ng=4   ; level shift, so xsa keeps its margin
-xfs tail vbs vss vss sg13_lv_nmos w=10u l=2u ng=2
-
-* LOOP REFERENCE, A QUARTER TAIL AT THE TAIL'S OWN DRAIN VOLTAGE
-xpr ref ref vdd vdd sg13_lv_pmos w=32u l=2u ng=4
-xrc ref inn rs vss sg13_lv_nmos w=20u l=1u ng=4
-xrt rs vbn vss vss sg13_lv_nmos w=6u l=1u
 
 * FOLDED OUTPUT A, NEGATIVE COPY
 xmpa da vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8  ; tail plus the fixed output branch

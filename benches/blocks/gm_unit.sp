@@ -114,14 +114,14 @@ echo "vcm_mv = $&tmp"
 set vds_field = "[vds]"
 set vdss_field = "[vdss]"
 let worst = 1
-foreach dev n.xa.xm1.nsg13_lv_nmos n.xa.xm2.nsg13_lv_nmos n.xa.xmta.nsg13_lv_nmos n.xa.xmtb.nsg13_lv_nmos n.xa.xncb.nsg13_lv_nmos n.xa.xnsb.nsg13_lv_nmos n.xb.xm1.nsg13_lv_nmos n.xb.xm2.nsg13_lv_nmos n.xb.xmta.nsg13_lv_nmos n.xb.xmtb.nsg13_lv_nmos n.xb.xnca.nsg13_lv_nmos n.xb.xnsa.nsg13_lv_nmos n.xb.xncb.nsg13_lv_nmos n.xb.xnsb.nsg13_lv_nmos n.xa.xsa.nsg13_lv_nmos n.xa.xst.nsg13_lv_nmos n.xa.xfl.nsg13_lv_nmos n.xa.xfs.nsg13_lv_nmos n.xa.xrc.nsg13_lv_nmos n.xa.xrt.nsg13_lv_nmos n.xb.xsa.nsg13_lv_nmos n.xb.xst.nsg13_lv_nmos n.xb.xfl.nsg13_lv_nmos n.xb.xfs.nsg13_lv_nmos n.xb.xrc.nsg13_lv_nmos n.xb.xrt.nsg13_lv_nmos n.xgb.xdn.nsg13_lv_nmos n.xgb.xrm.nsg13_lv_nmos n.xgb.xrt.nsg13_lv_nmos n.xgb.xrnc.nsg13_lv_nmos n.xgb.xrns.nsg13_lv_nmos n.xgb.xgpt.nsg13_lv_nmos n.xgb.xgps.nsg13_lv_nmos n.xgb.xfn.nsg13_lv_nmos n.xgb.xgn2.nsg13_lv_nmos n.xbias.xnb.nsg13_lv_nmos n.xbias.xnt.nsg13_lv_nmos n.xbias.xnbd.nsg13_lv_nmos n.xbias.xnbc.nsg13_lv_nmos n.xbias.xntc.nsg13_lv_nmos n.xbias.xnbp.nsg13_lv_nmos n.xbias.xntp.nsg13_lv_nmos n.xbias.xnbq.nsg13_lv_nmos n.xbias.xntd.nsg13_lv_nmos n.xbias.xncq2.nsg13_lv_nmos n.xbias.xnv.nsg13_lv_nmos n.xbias.xnvr.nsg13_lv_nmos
+foreach dev n.xa.xm1.nsg13_lv_nmos n.xa.xm2.nsg13_lv_nmos n.xa.xmta.nsg13_lv_nmos n.xa.xmtb.nsg13_lv_nmos n.xa.xncb.nsg13_lv_nmos n.xa.xnsb.nsg13_lv_nmos n.xb.xm1.nsg13_lv_nmos n.xb.xm2.nsg13_lv_nmos n.xb.xmta.nsg13_lv_nmos n.xb.xmtb.nsg13_lv_nmos n.xb.xnca.nsg13_lv_nmos n.xb.xnsa.nsg13_lv_nmos n.xb.xncb.nsg13_lv_nmos n.xb.xnsb.nsg13_lv_nmos n.xgb.xdn.nsg13_lv_nmos n.xgb.xrm.nsg13_lv_nmos n.xgb.xrt.nsg13_lv_nmos n.xgb.xrnc.nsg13_lv_nmos n.xgb.xrns.nsg13_lv_nmos n.xgb.xgpt.nsg13_lv_nmos n.xgb.xgps.nsg13_lv_nmos n.xgb.xfn.nsg13_lv_nmos n.xgb.xgn2.nsg13_lv_nmos n.xbias.xnb.nsg13_lv_nmos n.xbias.xnt.nsg13_lv_nmos n.xbias.xnbd.nsg13_lv_nmos n.xbias.xnbc.nsg13_lv_nmos n.xbias.xntc.nsg13_lv_nmos n.xbias.xnbp.nsg13_lv_nmos n.xbias.xntp.nsg13_lv_nmos n.xbias.xnbq.nsg13_lv_nmos n.xbias.xntd.nsg13_lv_nmos n.xbias.xncq2.nsg13_lv_nmos n.xbias.xnv.nsg13_lv_nmos n.xbias.xnvr.nsg13_lv_nmos
   let h = @$dev$vds_field - @$dev$vdss_field
   echo "headroom_$dev = $&h"
   if h lt worst
     let worst = h
   end
 end
-foreach dev n.xa.xmpa.nsg13_lv_pmos n.xa.xmca.nsg13_lv_pmos n.xa.xmpb.nsg13_lv_pmos n.xa.xmcb.nsg13_lv_pmos n.xb.xmpa.nsg13_lv_pmos n.xb.xmca.nsg13_lv_pmos n.xb.xmpb.nsg13_lv_pmos n.xb.xmcb.nsg13_lv_pmos n.xa.xpl.nsg13_lv_pmos n.xa.xpr.nsg13_lv_pmos n.xb.xpl.nsg13_lv_pmos n.xb.xpr.nsg13_lv_pmos n.xgb.xrp.nsg13_lv_pmos n.xgb.xrc.nsg13_lv_pmos n.xgb.xgp2.nsg13_lv_pmos n.xgb.xfp.nsg13_lv_pmos n.xgb.xgnp.nsg13_lv_pmos n.xbias.xpd.nsg13_lv_pmos n.xbias.xpv.nsg13_lv_pmos n.xbias.xpvc.nsg13_lv_pmos n.xbias.xpq2.nsg13_lv_pmos n.xbias.xpg.nsg13_lv_pmos n.xbias.xpcq.nsg13_lv_pmos
+foreach dev n.xa.xmpa.nsg13_lv_pmos n.xa.xmca.nsg13_lv_pmos n.xa.xmpb.nsg13_lv_pmos n.xa.xmcb.nsg13_lv_pmos n.xb.xmpa.nsg13_lv_pmos n.xb.xmca.nsg13_lv_pmos n.xb.xmpb.nsg13_lv_pmos n.xb.xmcb.nsg13_lv_pmos n.xgb.xrp.nsg13_lv_pmos n.xgb.xrc.nsg13_lv_pmos n.xgb.xgp2.nsg13_lv_pmos n.xgb.xfp.nsg13_lv_pmos n.xgb.xgnp.nsg13_lv_pmos n.xbias.xpd.nsg13_lv_pmos n.xbias.xpv.nsg13_lv_pmos n.xbias.xpvc.nsg13_lv_pmos n.xbias.xpq2.nsg13_lv_pmos n.xbias.xpg.nsg13_lv_pmos n.xbias.xpcq.nsg13_lv_pmos
   let h = @$dev$vds_field - @$dev$vdss_field
   echo "headroom_$dev = $&h"
   if h lt worst
