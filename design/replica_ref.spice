@@ -9,18 +9,14 @@ xcpg vdd pmf cap_cmim w=20u l=20u                      ; 0.6 pF to the sources' 
 * The replica's input swings from tap_hi to tap_lo about vcm while its other
 * gate stays on its own vcm line, as every filter unit is driven. Every ladder
 * resistor is one wide unit, and the step units are placed interleaved with
-* the segment units. The sink is a copy of the source through an NMOS mirror
-* at the step's own density, and the two currents cancel in vcm.
+* the segment units. The sink is a copy of the source through an NMOS mirror,
+* and the two currents cancel in vcm.
 xpl tap_hi pmf vdd vdd sg13_lv_pmos w=16u l=4u          ; 10 uA, 64 um2 for 0.2 % ratio sigma
 xrl1 tap_hi rl1 vss rppd w=4u l=18u                     ; 24 mV
 xrl2 rl1 vcm vss rppd w=4u l=18u
-* The sink is cascoded from a stacked diode, so its drain sits at its
-* diode's Vgs. Left at tap_lo it carried 6 % more than the diode.
-xpk nk2 pmf vdd vdd sg13_lv_pmos w=16u l=4u             ; copy of xpl
-xnkt nk2 nk2 nk vss sg13_lv_nmos w=16u l=4u
-xnkd nk nk vss vss sg13_lv_nmos w=16u l=4u
-xnkc tap_lo nk2 kd vss sg13_lv_nmos w=16u l=4u
-xnk kd nk vss vss sg13_lv_nmos w=16u l=4u               ; 64 um2, as xpl
+xpk nk pmf vdd vdd sg13_lv_pmos w=16u l=4u              ; copy of xpl
+xnkd nk nk vss vss sg13_lv_nmos w=16u l=16u             ; strong inversion and 256 um2, so the mirror adds little to tau_match
+xnk tap_lo nk vss vss sg13_lv_nmos w=16u l=16u          ; long L, so a drain below the diode's costs little
 xrl3 vcm rl3 vss rppd w=4u l=18u
 xrl4 rl3 tap_lo vss rppd w=4u l=18u
 

@@ -11,7 +11,7 @@ KEYS = ["cutoff_hz", "transconductance_s", "clock_period_s", "ladder_ratio", "un
 TERMS = {
     "plate_f": 1, "parasitic_f": 4, "capacitor_load_f": 1, "capacitor_plates": 1, "replica_balance_pct": 1,
     "forward_ratio": 4, "forward_phase_deg": 4, "feedback_pct": 4, "feedback_phase_deg": 4,
-    "node_gr": 4, "cdu_gain_n": 1, "cdu_phase_n_deg": 1, "phase_frequency_hz": 1,
+    "node_gr": 4, "cdu_gain_n": 1, "cdu_phase_n_deg": 1, "phase_frequency_hz": 1, "ladder_ratio": 1,
 }
 FIT_FREQUENCIES = numpy.arange(0.5e6, 20.01e6, 0.5e6)
 TOLERANCE = 1e-6
@@ -128,9 +128,9 @@ def load_terms(path):
 
 
 def replica_g(point, terms):
-    """G that the loop settles at: ladder_ratio/2 C_R / T, moved by the windows' balance term."""
+    """G that the loop settles at: the measured ladder ratio/2 C_R / T, moved by the windows' balance term."""
     c_r = terms["capacitor_plates"] * terms["plate_f"] + terms["capacitor_load_f"]
-    return point["ladder_ratio"] / 2 * c_r / point["clock_period_s"] * (1 + terms["replica_balance_pct"] / 100)
+    return terms["ladder_ratio"] / 2 * c_r / point["clock_period_s"] * (1 + terms["replica_balance_pct"] / 100)
 
 
 def response(frequencies, totals, g, terms):

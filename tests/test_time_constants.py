@@ -83,7 +83,7 @@ def ideal_terms(lag_degrees=0.0):
         "plate_f": 100e-15, "parasitic_f": [0.0] * 4, "capacitor_load_f": 0.0, "capacitor_plates": 40,
         "replica_balance_pct": 0.0, "forward_ratio": [1.0] * 4, "forward_phase_deg": [-lag_degrees] * 4,
         "feedback_pct": [0.0] * 4, "feedback_phase_deg": [-lag_degrees] * 4, "node_gr": [1e9] * 4,
-        "cdu_gain_n": 1.0, "cdu_phase_n_deg": 0.0, "phase_frequency_hz": 10e6,
+        "cdu_gain_n": 1.0, "cdu_phase_n_deg": 0.0, "phase_frequency_hz": 10e6, "ladder_ratio": 10.0,
     }
 
 
@@ -110,8 +110,8 @@ def test_lag_is_made_up_with_larger_totals():
 
 def test_replica_balance_scales_the_settled_g():
     point = tc.load(ROOT / "design" / "filter.toml")
-    terms = dict(ideal_terms(), replica_balance_pct=-5.0, capacitor_load_f=1e-12)
-    assert tc.replica_g(point, terms) == pytest.approx(10 / 2 * 5e-12 / 50e-9 * 0.95, rel=1e-9)
+    terms = dict(ideal_terms(), replica_balance_pct=-5.0, capacitor_load_f=1e-12, ladder_ratio=9.0)
+    assert tc.replica_g(point, terms) == pytest.approx(9 / 2 * 5e-12 / 50e-9 * 0.95, rel=1e-9)
 
 
 def test_plates_are_totals_less_parasitics():

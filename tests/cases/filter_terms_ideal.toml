@@ -18,3 +18,4 @@ node_gr = [1e9, 1e9, 1e9, 1e9]
 cdu_gain_n = 1.0
 cdu_phase_n_deg = 0.0
 phase_frequency_hz = 10e6
+ladder_ratio = 10.0

@@ -18,3 +18,4 @@ node_gr = [82.17, 102.32, 113.78, 171.71]
 cdu_gain_n = 0.872
 cdu_phase_n_deg = -1.532
 phase_frequency_hz = 10e6
+ladder_ratio = 10.0

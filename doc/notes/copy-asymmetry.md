@@ -1,5 +1,7 @@
 # Negative copy stronger than the positive copy
 
+The asymmetry is open: 7.16 % at tt on the gm_unit bench with the units as committed. The feedback copies' excess enters the node totals as a measured term (see the note on the terms of the calibrated cutoff), so it no longer moves the cutoff, but it still sets the passband loss.
+
 In a negative transconductor (gm_unit) the signal current of output a, which feeds back into the previous node, was about 7 % larger than that of output b at every corner. The replica is a positive unit, so the calibration sets the b side, and the feedback copies of gm3 and gm4 came out 7 to 10 % stronger than the forward copies. That lowered the filter's DC gain by about as much, and it was most of the passband loss (-0.80 dB at tt, -1.29 dB at ss 1.08 V 85 C).
 
 In the whole filter, with current probes on gm4's two outputs (development deck, not kept), out2 over out1 at 10 kHz was 1.081, 1.100 and 1.144 at codes 256, 384 and 511 at tt, and 1.087, 1.117 and 1.189 at ss 1.08 V 85 C, where the DC gain was -1.07, -1.32 and -1.91 dB.
@@ -25,8 +27,8 @@ The tails sit at the source nodes, which are vcm less the pair's Vgs. At ss, 1.0
 
 The tails' output resistance therefore stays as it is, and we hold their current instead.
 
-## Fix
-Each unit now drives tail a's gate from a small loop that follows the input.
+## Tail gate loop, taken out
+Each unit drove tail a's gate from a small loop that follows the input. The loop met the asymmetry at every corner and crossing, but it raised tau_match from 0.78 % to 1.99 % sigma over the same 8 mismatch samples at tt (`signoff sim signoff/causal_trim.toml mismatch --corner tt --samples 8`, on the design before and with the loop). With its quarter tails at sixteen times the area it still read 1.96 %, and the filter's node offsets under mismatch grew to 60 mV in one sample. tau_match is a row of the specification, so the loop was taken out and the units are as before it. The rest of this section describes the loop as it was measured.
 
 - A quarter-size copy of a pair device (xsa, gate on inp) forms a node that follows the input, and a quarter tail (xst) sinks its current there.
 - A PMOS source (xpl) feeds them a reference current, and a follower (xfl) carries their drain node down to tail a's gate and to xst's gate. The loop keeps xst's current equal to the reference while its drain moves with the input.
@@ -86,6 +88,8 @@ The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limi
 4. The same loop with the follower and both tails on it: 0.045, 0.092, -0.086 and 0.091 % at tt, ss_cold, ff_hot and ss 1.08 V 85 C. The sense device on inn pumps the vcm line as the pair's second device does, so the sum of the copies' excess phase was 0.23 degree worse at tt than with tail a alone on the loop (see the note on the copies' excess phase). Replaced by the loop on tail a alone.
 
 6. One loop a tail, each sensing its own gate, with 12.5 uA followers, and the reference cascode xrc on vcn, because inn moves in the replica's reversed window. The asymmetry read 0.042, 0.091, -0.094 and 0.095 % at tt, ss_cold, ff_hot and ss 1.08 V 85 C, and the G with inn driven came within -0.51 to -1.06 % of the G with inp driven at the four, so the replica read the filter copies' G. At tt the calibrate bench settled at code 176 and 9.86 MHz (passband -0.18 dB, power 3.15 mW), thd read -42.87 dBc at tt and -46.52 dBc at ss_cold, and the lowest-code crossing -37.03 dBc at code 120. But vcn sits 36 mV below vcm at ss_cold and 57 mV above at ff_hot, so the tails' DC current no longer matched the folded sources that gm_bias's replica sets. At ff_hot with two, three and four times the calibrated DAC current the DC current at node 4 was -3.0, -6.6 and -12.6 uA (+1.4 to +1.6 uA before), and the step bench at ff_hot read a baseline of -35.5 uA and 0.78 % overshoot at code 511. Putting gm_bias's replica pair device on vcn as well took its PMOS source xrp to 29.5 mV at ff_hot. Not kept. The unit needs a static vcm of its own, as a pin from the core, before this can go in.
+
+7. The loop on tail a alone, with the follower (the section above): 0.03 to 0.24 % at the corners and crossings, taken out for tau_match (1.99 % sigma over 8 samples). The same loop with its quarter tails (xst, xrt) at 24 by 4 um: 1.96 %.
 
 ## Command
 
