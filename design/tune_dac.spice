@@ -58,7 +58,7 @@ xs1 x gp mid vdd tune_dac_stack4
 xref iref_dac iref_dac vdd vdd sg13_lv_pmos w=20u l=4u ng=4    ; iref_dac 0.47 V at ss, 1.08 V, -20 C
 xcopy nmir iref_dac vdd vdd sg13_lv_pmos w=80u l=4u ng=16      ; 40 uA
 xnd nmir nmir vss vss sg13_lv_nmos w=8u l=4u                   ; Vgs near the gate line's level, so both NMOS see about the same Vds
-xns gp nmir vss vss sg13_lv_nmos w=9.5u l=4u                   ; full-scale trim, 47.5 uA
+xns gp nmir vss vss sg13_lv_nmos w=11.5u l=4u                  ; full-scale trim, 57.5 uA
 xbig gp gp vdd vdd sg13_lv_pmos w=218.2u l=10u ng=43            ; 43 units, width matched to a unit's current at its own Vds
 xcpg gp vss cparasitic c=50f
 xcpr iref_dac vss cparasitic c=10f

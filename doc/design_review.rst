@@ -161,7 +161,7 @@ The corners landing met every binding row at the three corners, but by plate cou
      - Fix
      - Covered by
    * - 22: the replica was driven differentially, so it calibrated a G that no filter copy has (-3.4 % at tt)
-     - the replica's input swings between taps above and below vcm while its other gate sits on a vcm line of its own, as every filter unit is driven; the tap below vcm hangs from a cascoded copy of the step source; the positive unit's unused drain got its own folded source, so the pair splits its tail as the negative unit's does
+     - the replica's input swings between taps above and below vcm while its other gate sits on a vcm line of its own, as every filter unit is driven; the tap below vcm hangs from a copy of the step source through a strong-inversion mirror, because a weak-inversion one raised tau_match to 1.69 % sigma; the positive unit's unused drain got its own folded source, so the pair splits its tail as the negative unit's does
      - rows replica_vs_gm12 and replica_vs_gm34 on the calibrate bench, which hold the replica's reading of each kind of unit to its designed value in the plate rule within 0.5 %
    * - 23: the cutoff was a fit; node time constants were 1.10 to 1.37 times their design values and the response was not Butterworth
      - every term is measured at the settled code by the calibrate bench's node deck (copy gains and phases, node parasitics and losses, the CDU's n path, CR's and CT's loads, the windows' balance); the time-constant script fits the node totals to the Butterworth magnitude with those terms and sets each node's plates as its total less its parasitic capacitance
@@ -170,10 +170,10 @@ The corners landing met every binding row at the three corners, but by plate cou
      - findings 22 and 23 first; the same plate rule applies to the extracted parasitics
      - cutoff rows at the three corners; the extraction is the next step
    * - 25: the copy asymmetry set the passband loss, -1.29 dB at ss 1.08 V 85 C
-     - each unit drives one tail's gate from a local loop that follows the input, so the sum of the tail currents holds still under the single-gate drive; a tail cascode did not fit the headroom
-     - rows copy_asymmetry, copy_asymmetry_hot_low_supply, copy_asymmetry_half and copy_asymmetry_above on the gm_unit bench, and passband_hot_low_supply on the calibrate bench
+     - open; a loop in each unit that drove one tail's gate against the input met it (0.03 to 0.24 %) but raised tau_match to 1.99 % sigma and was taken out; a tail cascode did not fit the headroom; the feedback copies' excess is now a measured term of the plate rule, so it no longer moves the cutoff
+     - row copy_asymmetry on the gm_unit bench and passband_hot_low_supply on the calibrate bench, both listed
    * - 26: THD -33.8 dBc at the lowest-code crossing
-     - the tail gate loop and the positive unit's folded drain; no further change
+     - the positive unit's folded unused drain balances its pair; no change aimed at the linear range
      - crossing table (thd at ss devices with bcs passives, -20 C)
    * - 27: a trial read wrong after the first large code step, because vcp and vbp had not settled
      - seven reset cycles after every code move instead of three; the search ends 134 cycles after rst_n
@@ -191,7 +191,7 @@ The corners landing met every binding row at the three corners, but by plate cou
      - no lead; the lag that stays enters the node totals from its measured value
      - rows tau_node1 to tau_node4 and cutoff at the three corners
    * - 32: the tail serves asymmetry, phase and headroom at once, and the replica, asymmetry and plate parts move the cutoff together
-     - the tail kept, its current held by the loop; the three parts landed together
+     - the tail kept as it was (a cascode needs 0.15 V, a longer tail gains little, and the loop cost tau_match); the replica and plate parts landed together
      - as for findings 22, 23 and 25
    * - 33: node 1 holds about 25 % non-MIM capacitance, so a flat time-constant row fails while the cutoff holds
      - each node's row is its parasitic share times the 10 % MIM corner plus half a plate
