@@ -10,6 +10,7 @@ calibrate: rtl
 	signoff sim signoff/causal_trim.toml calibrate --corner tt
 
 capacitors:
+	python3 -c "import numpy" 2>/dev/null || python3 -m pip install --quiet numpy
 	python3 scripts/time_constants.py design/filter.toml
 
 test: rtl

@@ -82,7 +82,7 @@ Two commands do all the set-up on a machine with the kit, ngspice, Icarus and `s
     make calibrate     # builds the logic, runs the calibration at tt, prints the settled code, cycles and cutoff
     make test          # the logic testbenches, the time-constant tests and the bench-code tests
 
-`make capacitors` prints t1 to t4, the rebuilt denominator and the capacitors C1 to C4, CR and CT for the design point in design/filter.toml. Its capacitors are node totals. The plate counts in design/cdcta_core.spice were set by simulation with the node parasitics, and they have not yet been checked against these totals.
+`make capacitors` prints t1 to t4, the rebuilt denominator and the ideal capacitors, then fits the four node totals to the Butterworth magnitude with the terms measured at tt (the [terms] table of design/filter.toml: copy gains and lags, node losses, the CDU's n path, CR's load, the windows' balance and the ladder ratio) and prints each node's plates as its total less its measured parasitic capacitance. The plate counts in design/cdcta_core.spice are the ones it prints. The calibrate bench measures the same terms at every corner, so a new set is copied from its tt run when the circuit changes.
 
 `signoff` is a tool this project needs. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that all that failed is listed in signoff/pending. `make signoff` runs it whole.
 
@@ -92,7 +92,7 @@ Two commands do all the set-up on a machine with the kit, ngspice, Icarus and `s
 |---|---|
 | design/ | one block a file, hand-written SPICE, and the filter's design point |
 | rtl/cal_sar.sv | calibration logic |
-| benches/ | sign-off benches (calibrate, thd, ripple, step, dac, mismatch) and block benches (gm_unit, gm_bias_loop, cdu, supply, tune_dac, replica, replica_droop, strongarm) |
+| benches/ | sign-off benches (calibrate with its trial and node decks, thd, ripple, step, dac, mismatch, startup) and block benches (gm_unit, gm_bias_loop, cdu, supply, tune_dac, replica, replica_droop, strongarm, bias_good) |
 | scripts/ | logic build and the time-constant script |
 | tests/ | logic testbenches, tests of the scripts and the bench code, planted faults |
 | doc/ | design review table, crossing table and design-failure notes |

@@ -5,16 +5,19 @@ The loop sets the replica's G against CR, so the filter's cutoff follows from ev
 ## Terms
 The calibrate bench now measures the terms at the settled code in a deck of its own (calibrate_nodes). The deck brings n1 to n4, nsum, CR and CT out of the core as ports, removes their plates, holds each node with a source at vcm and drives one node at a time. The currents into the held nodes at 1 and 10 MHz give every copy's G and phase, each node's parasitic capacitance and loss, and the CDU's n path. CR and CT are driven in their own windows, so their loads include the switches, the comparator's inputs and rep_out. The replica's G is taken through its switches from tap_hi and tap_lo, with its output held mid-window.
 
-| Term | Print | tt, plates as now |
-|---|---|---|
-| replica against the forward copies of gm1 and gm2 | replica_vs_gm12_pct | |
-| replica against the forward copies of gm3 and gm4 | replica_vs_gm34_pct | |
-| feedback copy against forward copy | copy_ratio_gmK_pct | |
-| excess phase at 10 MHz, forward copies | phase_fwd_gmK_deg | |
-| CDU n path, gain and phase at 10 MHz | cdu_gain_n, cdu_phase_n_deg | |
-| node parasitic capacitance | c_par_nK_ff | |
-| CR and CT load outside the plates | c_par_cr_ff | |
-| the windows' balance (droop, switch charge, comparator) | replica_balance_pct | |
+| Term | Print | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| replica against the forward copies of gm1 and gm2 | replica_vs_gm12_pct | -0.58 | -0.75 | -0.49 |
+| replica against the forward copies of gm3 and gm4 | replica_vs_gm34_pct | -0.46 | -0.72 | -0.31 |
+| feedback copy against forward copy, gm3 and gm4 | copy_ratio_gm3_pct, copy_ratio_gm4_pct | 7.50, 7.47 | 7.46, 7.28 | 7.92, 7.97 |
+| excess phase at 10 MHz, forward copies of gm1 to gm4 (degrees) | phase_fwd_gmK_deg | -2.42, -2.60, -1.88, -1.84 | -2.36, -2.53, -1.84, -1.79 | -2.55, -2.72, -1.96, -1.92 |
+| CDU n path, gain and phase at 10 MHz (degrees) | cdu_gain_n, cdu_phase_n_deg | 0.916, -2.72 | 0.922, -2.50 | 0.881, -4.21 |
+| node parasitic capacitance, nodes 1 to 4 (fF) | c_par_nK_ff | 609, 726, 469, 379 | 610, 751, 493, 387 | 619, 731, 468, 384 |
+| CR and CT load outside the plates (fF) | c_par_cr_ff | 378 | 393 | 377 |
+| the windows' balance | replica_balance_pct | -1.09 | -1.51 | -0.89 |
+| ladder ratio, (vth - vrst) over the step | ladder_ratio | 9.88 | 9.84 | 9.92 |
+
+Figures from the calibrate bench in the sign-off run of commit 87e9943 (schematic), with the node plates of the rule below.
 
 replica_balance_pct is the replica's G at the settled code against the G that balances the two windows at DC, (vth - vrst) C_R / ((tap_hi - tap_lo) T). It carries what the transient adds to the DC balance.
 
@@ -22,6 +25,19 @@ replica_balance_pct is the replica's G at the settled code against the G that ba
 The terms measured at tt go into design/filter.toml, with the run that made them. scripts/time_constants.py then builds the node equations with the measured copies, losses, lags and the CDU's n path, takes G from the loop's balance with CR's plates and load, and fits the four node totals so that the response matches the 10 MHz Butterworth magnitude from 0.5 to 20 MHz. Each node's plates are its total less its measured parasitic capacitance, in unit plates. The lag that stays in the copies is therefore computed into the totals from its measured value, and no plate count is set from the calibrated cutoff itself. The same rule applies to the extracted parasitics once the core is drawn.
 
 The calibrate bench prints each node's time constant at the settled code against the one that the fitted totals give (tauK_error_pct). The limit of each row is the node's parasitic share times the 10 % MIM corner, plus half a plate.
+
+## Result
+The terms measured at tt at code 191 give 16, 57, 91 and 87 plates on nodes 1 to 4, with CR and CT at 32 plates. The script's node equations predict 10.00 MHz with those plates, and the same run that measured the terms read 10.24 MHz with the plates before. In the sign-off run of commit 87e9943 (schematic):
+
+| Figure | tt | ss_cold | ff_hot | ss, 1.08 V, 85 C |
+|---|---|---|---|---|
+| fc_mhz | 9.95 | 9.79 | 10.22 | 10.14 |
+| shape_5mhz_db | 0.03 | 0.00 | 0.10 | -0.19 |
+| shape_20mhz_db | -0.55 | -0.87 | 0.28 | -0.31 |
+| group_delay_ns (ideal 41.6) | 48.1 | 48.5 | 47.6 | 49.3 |
+| tau1_error_pct to tau4_error_pct | -0.4, -0.3, 0.5, -0.5 | -2.1, 0.3, 1.4, 0.3 | 5.3, -0.6, -0.6, -1.5 | 1.9, 1.8, 2.1, 0.9 |
+
+Before this change the response was 3.8 dB deeper than Butterworth at 20 MHz; it is now within 0.9 dB at the three corners. The group delay stays about 16 % long, because the plates match the magnitude and the copies' and the CDU's lag adds delay that no plate count removes. Node 1's time constant moves most over the corners, because the CDU's n path charges it and that path's gain and lag move with the corner (0.881 and -4.2 degrees at ff_hot). The rows for nodes 1, 3 and 4 and the group delay are listed.
 
 ## Commands
 

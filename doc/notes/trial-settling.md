@@ -16,16 +16,20 @@ The fast part is vcp (-7.9 mV 150 ns after the move, -0.93 mV at 300 ns) and vbp
 - The trial from its own operating point uses 50 ps edges, as the logic's output bridges give them. With the 100 ps edges of the mismatch bench's trials the switches' charge moved the decision by about 50 uV.
 
 ## Figures
-Calibrate bench, schematic, seven settling cycles:
+Calibrate bench in the sign-off run of commit 87e9943, schematic, seven settling cycles:
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| trial_error_max_mv | | | |
+| Figure | tt | ss_cold | ff_hot | ss, 1.08 V, 85 C |
+|---|---|---|---|---|
+| trial_error_max_mv | 0.23 | 0.44 | 0.08 | 0.60 |
+| line_error_vcm_mv | -0.78 | -4.84 | 0.43 | -1.72 |
+| line_error_vcp_mv | -0.56 | -0.38 | -0.80 | 0.30 |
+
+At ss_cold vcm is still 4.8 mV off at a window's opening against the trial from its own operating point. This was not traced further.
 
 ## Attempts
 1. Seven settling cycles after each code move (from three). At tt the largest error fell from 10.5 to 0.13 mV (calibrate bench on the design before the tail gate loop).
 2. The trial from its own operating point with 50 ps edges, as the logic gives them. At tt the errors of trials 2 to 8 fell from 0.12 to 0.14 mV to 0.06 to 0.09 mV, and the largest from 0.145 to 0.09 mV (same design, trials deck rerun against the logic's decisions). About 0.04 mV of what is left is the previous trial's reset residual, which a trial from its own operating point does not carry (two trials back to back at code 195 differed by 0.039 mV).
-3. With the tail gate loop, the positive unit's folded unused drain and vcm back at 0.53 V, the same bench reads the figures in the table. The 128 trial reads 0.17 mV at tt, most likely the vcm part above.
+3. With the positive unit's folded unused drain, vcm back at 0.53 V and the strong-inversion step sink, the sign-off run reads the figures in the table. At tt the largest error is 0.23 mV, and at ss_cold vcm's start-up drift dominates.
 
 The row stays open. A faster vcm (a lower source impedance for the vcm lines) or more settling cycles for the first two trials are the next steps; a uniform eighth cycle would take the search to 143 cycles.
 
