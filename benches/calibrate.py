@@ -31,19 +31,22 @@ meas tran i_idle avg i(vsup) from={t_idle} to={t_end}
 .endc
 """
 
+# SUPPLY, REFERENCE, HELD CLOCK AND RESET, AND THE NORTON INPUT
+QUIET = """vsup vdd 0 dc {vdd}
+iref vdd iref 10u
+vclk clk 0 dc 0
+vrstn rst_n 0 dc 0
+rsrc nin 0 100k
+csrc nin 0 0.2p
+cblk nin iin 10n"""
+
 # Each trial from its own operating point: caps released at 10 ns, CR window,
 # dump with the input reversed, CT window, strobe at 160 ns. The edges take
 # 50 ps, as the logic's output bridges give them, because the switches'
 # charge moves the decision by some 50 uV between 50 and 100 ps edges.
 TRIALS = """
 .param clock_pulses=0 t_rst=0 itone=0 vrip=0 t_tone=1 t_rip=1
-vsup vdd 0 dc {vdd}
-iref vdd iref 10u
-vclk clk 0 dc 0
-vrstn rst_n 0 dc 0
-rsrc nin 0 100k
-csrc nin 0 0.2p
-cblk nin iin 10n
+{quiet}
 rload iout vload 1k
 cload iout 0 0.5p
 vload vload 0 0.5
@@ -100,13 +103,7 @@ BUTTERWORTH_A1 = 2.613126
 PHASES_NODES = {"rst_cap": 0, "int_r": 0, "int_t": 0, "dump": 1, "rev": 0, "strobe": 0}
 
 NODES = """
-vsup vdd 0 dc {vdd}
-iref vdd iref 10u
-vclk clk 0 dc 0
-vrstn rst_n 0 dc 0
-rsrc nin 0 100k
-csrc nin 0 0.2p
-cblk nin iin 10n
+{quiet}
 {sources}
 {instance}
 {control}
@@ -168,7 +165,7 @@ def trials_deck(vdd, codes):
         runs += ["tran 0.2n 161n 0 5n", "let compared = v(xdut.cr) - v(xdut.ct)",
                  f"meas tran own{k} find compared at=159n"]
         runs += [f"meas tran own{k}_{index} find v(xdut.{line}) at=8n" for index, line in enumerate(LINES)]
-    body = TRIALS.format(vdd=vdd, codes="\n".join(sources), instance="\n".join(instance),
+    body = TRIALS.format(quiet=QUIET.format(vdd=vdd), vdd=vdd, codes="\n".join(sources), instance="\n".join(instance),
                          lines=" ".join(f"v(xdut.{line})" for line in LINES), runs="\n".join(runs))
     return deck("* calibrate: each trial of the search from its own operating point", body, logic=False)
 
@@ -180,7 +177,7 @@ def nodes_deck(vdd, code):
     opened = core_nodes.open_core(upper[core], upper[top])
     del upper[top]
     upper[core] = opened
-    body = NODES.format(vdd=vdd, sources=core_nodes.sources(vdd, code, PHASES_NODES),
+    body = NODES.format(quiet=QUIET.format(vdd=vdd), sources=core_nodes.sources(vdd, code, PHASES_NODES),
                         instance=core_nodes.instance(opened), control=core_nodes.control(vdd, code, PERIOD))
     return deck("* calibrate: node admittances, capacitor loads and replica G at the settled code",
                 body, logic=False, upper=upper), counts

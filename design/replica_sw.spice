@@ -29,7 +29,7 @@ xsw3 tap_lo rep_inp rev revb vdd vss replica_tg_input
 xrf vth vthf vss rppd w=0.5u l=180u                     ; 100 kohm
 xcf vthf vss cap_cmim w=20u l=20u                       ; 0.6 pF
 xnr pb vthf sr vss sg13_lv_nmos w=20u l=2u ng=4         ; weak inversion, so Vgs moves little
-xrr sr vss vss rppd w=0.5u l=43u                        ; 24 kohm, 12 uA
+xrr sr vss vss rppd w=0.5u l=39u                        ; 22 kohm, 13 uA
 xpb pb pb vdd vdd sg13_lv_pmos w=16u l=4u ng=4
 xcpb vdd pb cap_cmim w=10u l=10u
 xpc hold pb vdd vdd sg13_lv_pmos w=16u l=4u ng=4

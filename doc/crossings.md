@@ -9,7 +9,27 @@ The three sign-off corners leave out the combinations where the calibrated code 
 | ss, 1.08 V, -20 C, bcs passives | `signoff sim crossings/crossings.toml BENCH --corner ss_bcs_cold` |
 | ff, 1.32 V, 85 C, wcs passives | `signoff sim crossings/crossings.toml BENCH --corner ff_wcs_hot` |
 
-## Results
+## Results after the cutoff by construction
+
+Schematic, one run each of calibrate and thd on commit 1800d01, with the replica driven as the filter drives its units, the plate rule, seven settling cycles a bit and the start-up hold. The block benches were not rerun here.
+
+| Figure | Bench | ss 1.08 V 85 C | ff 1.08 V 85 C | ss bcs -20 C | ff wcs 85 C |
+|---|---|---|---|---|---|
+| settled code | calibrate | 337 | 144 | 86 | 245 |
+| settle (cycles) | calibrate | 134 | 134 | 135 | 134 |
+| cutoff (MHz) | calibrate | 10.14 | 10.22 | 9.92 | 10.09 |
+| passband (dB) | calibrate | -1.51, missed (-1) | -0.69 | -0.86 | -0.64 |
+| stopband (dB) | calibrate | 46.2 | 44.1 | 46.0 | 44.7 |
+| response at 20 MHz against Butterworth (dB) | calibrate | -0.31 | 0.10 | -0.50 | -0.13 |
+| power (mW) | calibrate | 3.52 | 2.81 | 2.25 | 4.17 |
+| THD (dBc) | thd | -41.8 | -40.3 | -35.5 | -45.3 |
+| tone gain (dB) | thd | -1.56, missed (-1) | -0.62 | -0.88 | -0.58 |
+
+- The passband at ss 1.08 V 85 C is the copy asymmetry's (see its note), which is open. The row passband_hot_low_supply holds this crossing in CI and is listed.
+- THD at the lowest-code crossing now meets -35 dBc, with 0.5 dB to spare, at code 86.
+- The cutoff is within 2.2 % of 10 MHz at every crossing.
+
+## Results before it
 
 Schematic, one run each of BENCH = calibrate, thd, gm_unit, cdu, replica, replica_droop, strongarm, gm_bias_loop, dac and tune_dac, on commit 5b52af6 (the sign-off run of that commit gives the corners). A miss is marked with its budget.
 
@@ -43,7 +63,7 @@ Schematic, one run each of BENCH = calibrate, thd, gm_unit, cdu, replica, replic
 | largest gm step (%) | dac | 1.09 | 1.10 | 1.15 | 1.06 |
 | tail error at the first window (%) | tune_dac | 0.45 | 0.14 | 0.04 | 0.35 |
 
-## Misses
+## Misses in the run before it
 
 - At ss 1.08 V 85 C the code is 384 and the passband reads -1.29 dB, with the tone gain at -1.32 dB. G R of nodes 2 and 3 falls to 59 there, and the copies lag most. This is the case that the design review's finding 19 named, and it is worse than the -1.00 dB of the first crossing run, which had the triode degeneration. The loss is the filter's DC gain, and it grows with the code: an .ac at held codes gives -1.07, -1.32 and -1.91 dB at 10 kHz for codes 256, 384 and 511 (development deck, not kept). The node G R of 59 and 120 account for about 0.2 dB and the CDU's path ratio for 0.07 dB. Most of the rest is gm4's feedback output, which is 8.7, 11.7 and 18.9 % stronger than its forward output at those codes (see the note on the copy asymmetry, row copy_asymmetry).
 - THD at ss devices with bcs passives is -33.8 dBc at code 112. The poly degeneration took it from -25.0 dBc, and a second harmonic near -36 dBc remains that has not been traced.

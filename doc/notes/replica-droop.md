@@ -17,7 +17,7 @@ The droop figures moved with the reworked transconductor unit, not with the repl
 ## CT step fix
 The output is now parked on vth in the dump cycle ahead of CT's window, so it meets CT at CT's own level. The dump select is dmp with rev low, and the park select is dmp with rev high. The park select sees dmp through a buffer, because rev falls on the same edge on which dmp rises at the end of CT's window.
 
-Parking on vth alone is not enough. Near the balance the parked copy draws about CT (vth - vrst)/(2 T), some 8 uA less its offset, out of vth. vth sits on 2.5 kohm of ladder, so it sagged by 10 to 20 mV and the step stayed at -0.38 % at tt. A hold current of about 12 uA is switched into vth for the park cycle and to ground otherwise. It is set by vth across a degenerated NMOS in weak inversion. A first version took the current from a PMOS diode and a resistor to ground, which follows the supply, and the step then spread from -0.37 % at ss_cold to +0.26 % at ff_hot.
+Parking on vth alone is not enough. Near the balance the parked copy draws about CT (vth - vrst)/(2 T), some 8 uA less its offset, out of vth. vth sits on 2.5 kohm of ladder, so it sagged by 10 to 20 mV and the step stayed at -0.38 % at tt. A hold current of about 13 uA is switched into vth for the park cycle and to ground otherwise. It is set by vth across a degenerated NMOS in weak inversion. A first version took the current from a PMOS diode and a resistor to ground, which follows the supply, and the step then spread from -0.37 % at ss_cold to +0.26 % at ff_hot.
 
 What is left is the charge that the steering switch draws from CT as it turns on (cr_window_step_pct, which also carries the reset release, is -0.55 % at tt, -0.70 % at ss_cold and -0.44 % at ff_hot). The hold current is centred against it, so the margin is thin at ss_cold and ff_hot.
 
@@ -57,3 +57,7 @@ The netlist of attempt 1 with a vth hold current of 13 uA in its park cycle gave
 
 ## Present state
 The copy drives CR and CT directly, its output is parked on vth with the hold current, and CR and CT carry 32 plates. ct_step is met at the three corners, and replica_droop stays open. A fix needs an output resistance near 5 Mohm at ff_hot without an NMOS sink in the signal path, for example a gain-boosted return, or window levels raised far enough above ground for a cascoded sink.
+
+## Hold current after the replica drive change
+With the replica driven as the filter drives its units, its output carries 0.9 uA of DC instead of 3.3 uA, so the parked copy draws about 8.6 uA. A hold sized to that draw gave a CT step of -0.26 % at tt and -0.38 % at ss_cold (replica bench), because the steering switch's charge is then no longer offset. 12 uA gave -0.31 % at ss_cold after the DAC's full scale was raised (sign-off run of commit 5279916). The hold is now 13 uA (22 kohm), which gave -0.068 % at tt, -0.263 % at ss_cold and 0.222 % at ff_hot (`signoff sim signoff/causal_trim.toml replica --corner CORNER`). The hold is therefore still centred against the switch's charge rather than sized to the draw, as the review of the corners landing (finding 28) asked. Removing the charge at the switch is the open step.
+
