@@ -179,7 +179,7 @@ The corners landing met every binding row at the three corners, but by plate cou
      - seven reset cycles after every code move instead of three; the search ends 134 cycles after rst_n
      - row trial_settling and the line prints on the calibrate bench, listed
    * - 28: the replica's output carried 3.0 uA of DC against 8.8 uA of signal, so CR and CT swung unequally
-     - the positive unit's folded unused drain took the DC to 0.9 uA; the vth hold current is sized to the replica's draw in the park cycle (8.6 uA)
+     - the positive unit's folded unused drain took the DC to 0.9 uA, so CR and CT swing 127 and 93 mV at tt instead of 156 and 65 mV; a hold sized to the draw (8.6 uA) gave a CT step of -0.38 % at ss_cold, so the hold stays at 13 uA, centred against the steering switch's charge
      - prints swing_cr_mv, swing_ct_mv and replica_dc_ua on the calibrate bench; row ct_step on the replica bench
    * - 29: with a slow supply ramp and rst_n released early, the search ran on references that were not up
      - a bias-good detector holds the logic's count until a copy of the reference current is at its full value, and a drop restarts the search
