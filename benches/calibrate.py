@@ -206,7 +206,8 @@ def main():
         if line.startswith("walk"):
             print(line)
 
-    walk = [int(measures(log, [f"walk{k}"])[f"walk{k}"]) for k in range(9)]
+    walked = measures(log, [f"walk{k}" for k in range(9)])
+    walk = [int(walked[f"walk{k}"]) for k in range(9)]
     trial_names = [f"decision{k}" for k in range(9)]
     trial_names += [f"line{k}_{index}" for k in range(9) for index in range(len(LINES))]
     logic_trials = measures(log, trial_names + ["swing_cr", "swing_ct"])
