@@ -178,7 +178,7 @@ def nodes_deck(vdd, code):
     del upper[top]
     upper[core] = opened
     body = NODES.format(quiet=QUIET.format(vdd=vdd), sources=core_nodes.sources(vdd, code, PHASES_NODES),
-                        instance=core_nodes.instance(opened), control=core_nodes.control(vdd, code, PERIOD))
+                        instance=core_nodes.instance(opened), control=core_nodes.control(vdd))
     return deck("* calibrate: node admittances, capacitor loads and replica G at the settled code",
                 body, logic=False, upper=upper), counts
 

@@ -113,11 +113,13 @@ def figures(values, counts, period, cutoff_hz=10e6, design=None):
         result[f"phase_fb_{name}_deg"] = math.degrees(cmath.phase(sign * admittance(values, into, driven, high)))
 
     # The CDU's n path, from nsum's own admittance and its transfer to node 1
-    gain_n = -admittance(values, "n1", "nsum", low) / -admittance(values, "nsum", "nsum", low)
+    def n_path(frequency):
+        return -admittance(values, "n1", "nsum", frequency) / -admittance(values, "nsum", "nsum", frequency)
+
+    gain_n = n_path(low)
     result["cdu_gain_n"] = abs(gain_n)
     result["nsum_level_mv"] = values["nsum_level"] * 1e3
-    gain_n_high = -admittance(values, "n1", "nsum", high) / -admittance(values, "nsum", "nsum", high)
-    result["cdu_phase_n_deg"] = math.degrees(cmath.phase(gain_n_high))
+    result["cdu_phase_n_deg"] = math.degrees(cmath.phase(n_path(high)))
 
     # The loop balances when G step T / C_R equals vth - vrst; what the windows add to that is the balance term
     g_replica = values["g_replica"]
@@ -145,7 +147,7 @@ def figures(values, counts, period, cutoff_hz=10e6, design=None):
 
 # DECK BODY
 
-def control(vdd, code, period):
+def control(vdd):
     """Operating point at the code, node admittances, CR and CT loads and the replica's G."""
     lines = [".control", "op",
              "let tmp = v(xdut.vcm)", 'set vmid = "$&tmp"',

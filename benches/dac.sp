@@ -41,8 +41,8 @@ vcm_meas cr 0 dc 0 ac 1
 .csparam vdd_level={vdd}
 .control
 * The direct iteration never converges on this circuit, so it is skipped.
-* Source stepping alone, a third of the iterations, failed at ss_cold once
-* every unit had its tail gate loop.
+* Source stepping alone, with a third of the iterations, failed at ss_cold
+* on a version of the units with a tail gate loop and was not tried again.
 option noopiter
 setplot const
 set code_source = vd
