@@ -47,6 +47,8 @@ xdut vdd 0 iin iout iref clk rst_n done at_limit clk_a rstn_a cmp_a bias_good_a
 
 .csparam vdd_level={vdd}
 .control
+* The direct iteration never converges on this circuit, so it is skipped.
+option noopiter
 save v(xdut.q) v(xdut.vcm) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.n4) i(vload)
 op
 let tmp = v(xdut.vcm)
@@ -61,18 +63,94 @@ setplot const
 let draw_first = @$probe$delvto_field
 let draw_change = 0
 set code_source = vd_code
-let search_bits = 9
-let code = 0
-.include benches/code_search.inc
+* The search ends on the largest code whose trial reads low, or on 0 when none
+* does, which is the logic's code whenever the decision is monotonic in the
+* code. It starts near the codes of the samples at tt, brackets the threshold
+* in steps that double from 2, then halves the bracket. Over 30 samples this
+* takes about half the logic's nine trials, and a start 30 codes off still
+* takes about nine. Code 0 is never tried, as in the logic.
+let start = 140
+let low_code = 0
+let high_code = 512
+let widen = 2
+let next = start
+let trial = 0
+let final_trial = 0
+while high_code - low_code gt 1
+  setplot const
+  let code_bit = 0
+  while code_bit < 9
+    if floor(next / 2^code_bit) % 2
+      alter $code_source$&code_bit dc = $&vdd_level
+    else
+      alter $code_source$&code_bit dc = 0
+    end
+    let code_bit = code_bit + 1
+  end
+
+  tran 0.2n 191n 0 5n
+  meas tran q_end find v(xdut.q) at=190n
+  set q_value = "$&q_end"
+  set trial_plot = $curplot
+  setplot const
+  let trial = trial + 1
+  echo "trial$&trial = $&next"
+  if $q_value lt vdd_level/2
+    let low_code = next
+    set final_plot = $trial_plot
+    let final_trial = trial
+  else
+    let high_code = next
+  end
+  let tmp = abs(@$probe$delvto_field - draw_first)
+  if tmp gt draw_change
+    let draw_change = tmp
+  end
+
+  if high_code eq 512
+    let next = low_code + widen
+    if next gt 511
+      let next = 511
+    end
+    let widen = 2*widen
+  else
+    if low_code eq 0
+      let next = high_code - widen
+      if next lt 1
+        let next = 1
+      end
+      let widen = 2*widen
+    else
+      let next = floor((low_code + high_code)/2)
+    end
+  end
+end
+let code = low_code
+echo "trials = $&trial"
 echo "code = $&code"
 
 * FILTER NODE OFFSETS FROM VCM
-op
-let tmp = 1e3*abs(v(xdut.vcm) - $vcm_first)
+* The trial that set the code started from the operating point at that code,
+* with the phase sources at their time-zero values, so its first point serves.
+let code_bit = 0
+while code_bit < 9
+  if floor(code / 2^code_bit) % 2
+    alter $code_source$&code_bit dc = $&vdd_level
+  else
+    alter $code_source$&code_bit dc = 0
+  end
+  let code_bit = code_bit + 1
+end
+if final_trial eq 0
+  op
+else
+  setplot $final_plot
+end
+let tmp = 1e3*abs(v(xdut.vcm)[0] - $vcm_first)
 echo "vcm_shift_mv = $&tmp"
 let worst = 0
 foreach node n1 n2 n3 n4
-  let tmp = 1e3*(v(xdut.xcore.$node) - v(xdut.vcm))
+  let tmp = 1e3*(v(xdut.xcore.$node)[0] - v(xdut.vcm)[0])
   echo "offset_mv_$node = $&tmp"
   if abs(tmp) gt worst
     let worst = abs(tmp)
