@@ -42,18 +42,26 @@ xctd ct vss mim_x2
 xcte ct vss mim_x2
 
 * OWN LINES OF EACH TRANSCONDUCTOR, gmr's as the filter's
-* rep_inn is gmr's own vcm line, brought out for the benches only.
+* rep_inn is gmr's own vcm line (below), brought out for the benches only.
 xv1 vcm vcm1 vss gm_vcm_line
 xv2 vcm vcm2 vss gm_vcm_line
 xv3 vcm vcm3 vss gm_vcm_line
 xv4 vcm vcm4 vss gm_vcm_line
 xvb vcm vcmb vss gm_vcm_line
-xvr vcm rep_inn vss gm_vcm_line
 xl1 ibias vbs vbp vbn1 vbs1 vbp1 vdd vss gm_lines
 xl2 ibias vbs vbp vbn2 vbs2 vbp2 vdd vss gm_lines
 xl3 ibias vbs vbp vbn3 vbs3 vbp3 vdd vss gm_lines
 xl4 ibias vbs vbp vbn4 vbs4 vbp4 vdd vss gm_lines
 xlr ibias vbs vbp vbnr vbsr vbpr vdd vss gm_lines
+
+* gmr's line has the filter lines' capacitors but a quarter of their resistor.
+* Its input steps by 44 mV one cycle ahead of the CT window, which no filter
+* line sees; through the pair that kicked the full line by 0.36 mV, 0.30 % of
+* the step still left when the window opened (tt). The gate draws no current,
+* so the line's DC level and the unit's G stay those of the filter's units.
+xrvr vcm rep_inn vss rppd w=4u l=9u                  ; 0.6 kohm, 8 ns with the line's 13 pF
+xdvr rep_inn vss mim_x16
+xmvr vss rep_inn vss vss sg13_lv_nmos w=200u l=4u ng=4
 
 * SHARED LINE DECOUPLING
 xdvbp vdd vbp mim_x2               ; small, so the replica loop settles within a trial

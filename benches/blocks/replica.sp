@@ -157,11 +157,18 @@ echo "cr_window_step_pct = $&worst_cr_window"
 
 * REVERSED INPUT AT THE CT WINDOW
 * The input reverses one cycle ahead of the CT window. What is left of its
-* settling when the window opens is printed against its value at the window's end.
+* settling when the window opens is printed against its value at the window's
+* end, 0.1 ns before int_t starts to rise. At the end of that edge the window's
+* own switches kick the input for about 2 ns (0.49 % at ff_hot, -0.06 % just
+* before it); input_edge_pct prints that for reference, and its charge on CT
+* is in ct_window_step_pct, which is extrapolated back to the edge.
 let din = v(xdut.rep_inp) - v(xdut.rep_inn)
-meas tran din_open find din at=1.5501u
+meas tran din_open find din at=1.5499u
+meas tran din_edge find din at=1.5501u
 meas tran din_close find din at=1.599u
 let tmp = 100*(din_open - din_close)/din_close
 echo "input_settle_pct = $&tmp"
+let tmp = 100*(din_edge - din_close)/din_close
+echo "input_edge_pct = $&tmp"
 .endc
 .end
