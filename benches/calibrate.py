@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 import core_nodes
-from spicerun import BenchError, code_from_bits, cycles, deck, environment, levels, measures, run
+from spicerun import BenchError, code_from_bits, cycles, deck, environment, levels, measures, operating_point, run, warm
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import time_constants  # noqa: E402
@@ -211,18 +211,22 @@ def main():
     trial_names = [f"decision{k}" for k in range(9)]
     trial_names += [f"line{k}_{index}" for k in range(9) for index in range(len(LINES))]
     logic_trials = measures(log, trial_names + ["swing_cr", "swing_ct"])
-    own = measures(run("calibrate_trials", trials_deck(vdd, walk)),
+    # One operating point by gmin stepping at the settled code; its node
+    # voltages start every later operating point of this run as nodesets.
+    settled = [f"alter vd_code{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(9)]
+    settled_nodes = operating_point("calibrate_op", trials_deck(vdd, [code]), settled)
+    own = measures(run("calibrate_trials", warm(trials_deck(vdd, walk), settled_nodes)),
                    [f"own{k}" for k in range(9)] + [f"own{k}_{index}" for k in range(9) for index in range(len(LINES))])
     decision_error = [logic_trials[f"decision{k}"] - own[f"own{k}"] for k in range(9)]
     line_error = {line: max((logic_trials[f"line{k}_{index}"] - own[f"own{k}_{index}"] for k in range(9)), key=abs)
                   for index, line in enumerate(LINES)}
 
-    log = run("calibrate_ac", ac_deck(vdd, stimulus, code))
+    log = run("calibrate_ac", warm(ac_deck(vdd, stimulus, code), settled_nodes))
     response = measures(log, ["g1_uncal", "f3_uncal", "g1", "g5", "g20", "g40", "f3", "phase_100k", "phase_200k"])
     delay = -(response["phase_200k"] - response["phase_100k"]) / (2 * math.pi * 100e3)
 
     text, counts = nodes_deck(vdd, code)
-    log = run("calibrate_nodes", text)
+    log = run("calibrate_nodes", warm(text, settled_nodes))
     names = ["c_plate", "c_cr_load", "c_ct_load", "g_replica", "i_replica_dc", "ladder", "step",
              "nsum_level", "nsum_residual"]
     names += [f"y_{into}_{driven}_{int(f / 1e3)}k_{part}" for into in core_nodes.HELD

@@ -13,6 +13,8 @@ LEVELS = [
 LOGIC = "benches/cal_logic.inc"
 STIMULUS = "benches/stimulus.inc"
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+NODE_VOLTAGE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$", re.I)
+CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*", re.M | re.S)
 
 
 class BenchError(RuntimeError):
@@ -68,6 +70,49 @@ def run(name, content, minutes=20):
         if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line):
             raise BenchError(f"{name}: {line.strip()}")
     return log
+
+
+def nodesets(text):
+    """.nodeset lines from the .ic lines that wrnodev writes; any other line is fatal."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = NODE_VOLTAGE.match(line)
+        if not match:
+            raise BenchError(f"unreadable node voltage: {line}")
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise BenchError(f"unreadable node voltage: {line}") from error
+        if not math.isfinite(value):
+            raise BenchError(f"node voltage not finite: {line}")
+        lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise BenchError("no node voltages written")
+    return "\n".join(lines)
+
+
+def operating_point(name, content, commands=(), minutes=20):
+    """Nodesets from one operating point of a deck's circuit, its control block replaced by commands, op and wrnodev."""
+    control = "\n".join([".control", *commands, "op", f"wrnodev {name}.ic", ".endc"])
+    body, count = CONTROL.subn(lambda match: control, content)
+    if count != 1:
+        raise BenchError(f"{name}: expected one control block, found {count}")
+    run(name, body, minutes)
+    path = Path(environment("SIGNOFF_DIR"), f"{name}.ic")
+    if not path.exists():
+        raise BenchError(f"{name}: no node voltages written")
+    return nodesets(path.read_text())
+
+
+def warm(content, nodes):
+    """The deck with nodesets ahead of its .end, so that each operating point starts near its answer."""
+    head, end, tail = content.rpartition("\n.end\n")
+    if not end or tail.strip():
+        raise BenchError("deck does not close with .end")
+    return f"{head}\n{nodes}{end}"
 
 
 def measures(log, names):

@@ -69,3 +69,50 @@ def test_cycles_and_measures():
         spicerun.measures(log, ["t_rst"])
     with pytest.raises(spicerun.BenchError):
         spicerun.measures("b0 = garbage\n", ["b0"])
+
+
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: * calibrate
+* Recorded at simulation time: 0
+.ic v(vdd) = 1.2
+.ic v(xdut.vcm) = 0.534653
+.ic v(xdut.xcore.n1) = -2.5e-05
+"""
+
+
+def test_nodesets_from_written_node_voltages():
+    lines = spicerun.nodesets(WRNODEV).splitlines()
+    assert lines == [".nodeset v(vdd)=1.2", ".nodeset v(xdut.vcm)=0.534653", ".nodeset v(xdut.xcore.n1)=-2.5e-05"]
+
+
+def test_malformed_or_empty_node_voltages_fail():
+    for garbled in (WRNODEV + ".ic v(xdut.vrst) = \n", WRNODEV + ".ic v(xdut.vrst) = 0.4x\n",
+                    WRNODEV + "v(xdut.vrst) = 0.4\n", WRNODEV + ".ic v(xdut.vrst) = nan\n",
+                    "* Recorded at simulation time: 0\n"):
+        with pytest.raises(spicerun.BenchError):
+            spicerun.nodesets(garbled)
+
+
+def test_nodesets_go_ahead_of_the_end():
+    deck = "* title\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    assert spicerun.warm(deck, ".nodeset v(a)=0.5") == "* title\nr1 a 0 1k\n.control\nop\n.endc\n.nodeset v(a)=0.5\n.end\n"
+    with pytest.raises(spicerun.BenchError):
+        spicerun.warm("* title\nr1 a 0 1k\n", ".nodeset v(a)=0.5")
+
+
+def test_operating_point_deck_replaces_the_control_block(tmp_path, monkeypatch):
+    written = {}
+
+    def fake_run(name, content, minutes=20):
+        written[name] = content
+        (tmp_path / f"{name}.ic").write_text(WRNODEV)
+        return ""
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    nodes = spicerun.operating_point("warm", "* t\nv1 a 0 dc 0\n.control\ntran 1n 10n\nmeas tran x find v(a) at=5n\n.endc\n.end\n",
+                                     ["alter v1 dc = 1"])
+    assert written["warm"] == "* t\nv1 a 0 dc 0\n.control\nalter v1 dc = 1\nop\nwrnodev warm.ic\n.endc\n.end\n"
+    assert nodes.count(".nodeset") == 3
+    with pytest.raises(spicerun.BenchError):
+        spicerun.operating_point("warm", "* t\nr1 a 0 1k\n.end\n")

@@ -108,22 +108,54 @@ alter vro dc = $vout
 
 * CODE SEARCH ON THE REPLICA UNIT
 * Keeps the largest code whose replica gm stays at or below the target, as
-* the calibration does with its two reversed windows.
+* the calibration does with its two reversed windows. The gm rises smoothly
+* with the code, so after the logic's first two trials each trial is placed
+* by a secant through the last two, inside the bracket that the trials have
+* left, until the bracket is one code wide. From the sixth trial on the
+* bracket is halved instead. This ends on the code that nine halvings give
+* whenever gm rises with the code.
 set code_source = vd
 let search_bits = 0
 let kept = 0
-let search_bit = 8
-while search_bit ge 0
+let failed = 512
+let trial = 256
+let last_code = 0
+let last_g = 0
+let trials = 0
+while failed - kept gt 1
   setplot const
-  let trial = kept + 2^search_bit
   let code = trial
   .include benches/code_search.inc
 .include benches/replica_g.inc
+  let trials = trials + 1
   if g le g_target
     let kept = trial
+  else
+    let failed = trial
   end
-  let search_bit = search_bit - 1
+  if trials eq 1
+    let next = 128
+    if kept eq 256
+      let next = 384
+    end
+  else
+    if trials lt 6 and g ne last_g
+      let next = floor(trial + (g_target - g)*(trial - last_code)/(g - last_g))
+    else
+      let next = floor((kept + failed)/2)
+    end
+  end
+  let last_code = trial
+  let last_g = g
+  if next le kept
+    let next = kept + 1
+  end
+  if next ge failed
+    let next = failed - 1
+  end
+  let trial = next
 end
+echo "trials = $&trials"
 let code = kept
 .include benches/code_search.inc
 alter vrp dc = $vmid
