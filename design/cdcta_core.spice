@@ -17,19 +17,17 @@ xc1a n1 vss mim_x16
 xc2a n2 vss mim_x32
 xc2b n2 vss mim_x16
 xc2c n2 vss mim_x8
-xc2d n2 vss mim_x1
+xc2d n2 vss mim_x2
 xc3a n3 vss mim_x32
 xc3b n3 vss mim_x32
 xc3c n3 vss mim_x16
 xc3d n3 vss mim_x8
-xc3e n3 vss mim_x2
-xc3f n3 vss mim_x1
+xc3e n3 vss mim_x4
 xc4a n4 vss mim_x32
 xc4b n4 vss mim_x32
 xc4c n4 vss mim_x16
-xc4d n4 vss mim_x4
-xc4e n4 vss mim_x2
-xc4f n4 vss mim_x1
+xc4d n4 vss mim_x8
+xc4e n4 vss mim_x1
 xcra cr vss mim_x16
 xcrb cr vss mim_x8
 xcrc cr vss mim_x4
