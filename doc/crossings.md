@@ -9,7 +9,33 @@ The three sign-off corners leave out the combinations where the calibrated code 
 | ss, 1.08 V, -20 C, bcs passives | `signoff sim crossings/crossings.toml BENCH --corner ss_bcs_cold` |
 | ff, 1.32 V, 85 C, wcs passives | `signoff sim crossings/crossings.toml BENCH --corner ff_wcs_hot` |
 
-## Results after the cutoff by construction
+## Results with the cascoded ladder
+
+Schematic, one run each of calibrate, thd and replica on commit 1922c6b (cascoded ladder, the replica unit's own vcm line, plates 16, 58, 92 and 89), with a copy of the configuration that leaves out the rows with `at`. The other block benches were not rerun here.
+
+| Figure | Bench | ss 1.08 V 85 C | ff 1.08 V 85 C | ss bcs -20 C | ff wcs 85 C |
+|---|---|---|---|---|---|
+| settled code | calibrate | 353 | 148 | 89 | 255 |
+| settle (cycles) | calibrate | 134 | 134 | 136 | 134 |
+| cutoff (MHz) | calibrate | 10.12 | 10.13 | 9.86 | 10.05 |
+| passband (dB) | calibrate | -1.60, missed (-1) | -0.69 | -0.86 | -0.66 |
+| stopband (dB) | calibrate | 46.3 | 44.2 | 46.2 | 44.7 |
+| response at 20 MHz against Butterworth (dB) | calibrate | -0.36 | -0.11 | -0.66 | -0.23 |
+| group delay (ns, ideal 41.6) | calibrate | 49.6 | 48.5 | 48.4 | 48.5 |
+| node time constants against design (%) | calibrate | 0.8, 2.3, 2.0, 1.9 | 5.7, 0.8, 0.0, 0.2 | -1.4, 0.4, 0.4, 0.5 | 2.4, 0.3, 0.4, 0.7 |
+| worst trial against its own operating point (mV) | calibrate | 0.94 | 0.07 | 0.10 | 0.79 |
+| power (mW) | calibrate | 3.60 | 2.84 | 2.28 | 4.25, over (3.6) |
+| THD (dBc) | thd | -41.4 | -40.5 | -35.8 | -45.6 |
+| tone gain (dB) | thd | -1.65, missed (-1) | -0.63 | -0.88 | -0.61 |
+| input settling (%) | replica | -0.05 | -0.07 | 0.04 | -0.05 |
+
+- The passband at ss 1.08 V 85 C is the copy asymmetry's (see its note), which is open. The row passband_hot_low_supply holds this crossing in CI and is listed.
+- THD at the lowest-code crossing meets -35 dBc with 0.8 dB to spare, at code 89.
+- The cutoff is within 1.5 % of 10 MHz at every crossing.
+- Power at ff, 1.32 V, 85 C is over the 3.6 mW of the power row, which is judged at the sign-off corners. The crossing run of commit 1800d01 read 4.17 mW there.
+- The time-constant rows are judged at the sign-off corners. At ss 1.08 V 85 C nodes 2 to 4 read about 2 % long, and node 1 is 5.7 % long at ff 1.08 V 85 C; the terms at these crossings were not split further in this round.
+
+## Results after the cutoff by construction, before the cascoded ladder
 
 Schematic, one run each of calibrate and thd on commit 1800d01, with the replica driven as the filter drives its units, the plate rule, seven settling cycles a bit and the start-up hold. The block benches were not rerun here.
 

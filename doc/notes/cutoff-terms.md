@@ -39,6 +39,24 @@ The terms measured at tt at code 191 give 16, 57, 91 and 87 plates on nodes 1 to
 
 Before this change the response was 3.8 dB deeper than Butterworth at 20 MHz; it is now within 0.9 dB at the three corners. The group delay stays about 16 % long, because the plates match the magnitude and the copies' and the CDU's lag adds delay that no plate count removes. Node 1's time constant moves most over the corners, because the CDU's n path charges it and that path's gain and lag move with the corner (0.881 and -4.2 degrees at ff_hot). The rows for nodes 1, 3 and 4 and the group delay are listed.
 
+## Second attempt, terms after the cascoded ladder
+The ladder ratio moved every node's time constant with the corner (see the note on the ladder ratio). With the ladder cascoded and the replica unit on its own vcm line, the terms were measured again at tt (code 146, with the plates of the first attempt) and went into design/filter.toml. The rule then gave 16, 58, 92 and 89 plates. Calibrate bench, `signoff sim` on a copy of the configuration without the crossing rows, commit 1922c6b (schematic):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code | 146 | 175 | 132 |
+| fc_mhz | 9.88 | 9.78 | 10.13 |
+| shape_5mhz_db | -0.02 | -0.05 | 0.05 |
+| shape_20mhz_db | -0.71 | -0.88 | 0.04 |
+| group_delay_error_pct | 16.5 | 17.0 | 15.6 |
+| tau1_error_pct to tau4_error_pct | -1.45, 0.18, 0.33, 0.53 | -3.56, 0.31, 0.83, 0.94 | 4.41, 0.06, -0.43, -0.23 |
+
+Nodes 1 to 3 now meet their rows at the three corners. Node 4 misses by 0.04 % at ss_cold (limit 0.9 %).
+
+We traced node 4's spread to the MIM corner. CR carries 377 fF of switch, comparator and wire load against its 32 plates (8.7 % of CR), while node 4 carries 379 fF against 89 plates (3.4 %). The loop sets G from CR, so a MIM corner of +10 % (wcs, ss_cold) lengthens node 4's time constant by about 10 % times the difference of the two shares, +0.5 %, and bcs shortens it by about as much. This accounts for most of the +0.41 and -0.76 % that node 4 moves against tt. The row's limit allows for node 4's own share but not for CR's. Rounding to 88 plates would move all three corners by -1.1 %, so ff_hot would then miss instead. Bringing CR's load share down to node 4's is the next attempt; the load has not yet been split between the switches, the comparator's inputs and the wires.
+
+Terms averaged over the three corners give the same plates. They would move only the design values that the rows compare against, with the circuit unchanged, so they were not used.
+
 ## Commands
 
     python3 scripts/time_constants.py design/filter.toml
