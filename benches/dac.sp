@@ -2,6 +2,7 @@
 .include design/gm_cell.spice
 .include design/mim_array.spice
 .include design/cdcta_core.spice
+.include design/replica_sw.spice
 
 vsup vdd 0 dc {vdd}
 iref vdd iref 10u
@@ -35,8 +36,26 @@ vd8 d8 0 dc 0
 vrp rep_inp 0 dc 0.5
 vro rep_out 0 dc 0.45
 
-* CR ALONE, FOR ITS SIMULATED CAPACITANCE
-vcm_meas cr 0 dc 0 ac 1
+* CR IN ITS WINDOW
+* The replica integrates on CR together with rep_out, the steering switches
+* and the comparator's input, so these hang on CR as in CR's window: its own
+* path closed, the other paths and the reset open, the comparator in reset.
+* They are the switch block's own cells. CT sits on vth, its reset level,
+* because a floating CT behind the open switch sent every operating point into
+* gmin and source stepping.
+xswr rep_out cr sw_on sw_off vdd 0 replica_tg
+xswt rep_out ct sw_off sw_on vdd 0 replica_tg
+xswd rep_out vrst sw_off sw_on vdd 0 replica_tg
+xswp rep_out vth sw_off sw_on vdd 0 replica_tg
+xswc cr vrst sw_off sw_on vdd 0 replica_tg_reset
+xdmc cr sw_on sw_off vdd 0 replica_tg_dummy
+xwro rep_out 0 cparasitic c=30f
+xwcr cr 0 cparasitic c=20f
+vsw_on sw_on 0 dc {vdd}
+vsw_off sw_off 0 dc 0
+xcmp cr ct strobe q qb vdd 0 strongarm
+vstrobe strobe 0 dc 0
+vct ct vth dc 0
 
 .csparam vdd_level={vdd}
 .control
@@ -61,9 +80,12 @@ let tmp = v(vcm)
 set vmid = "$&tmp"
 let tmp = (v(vth) + v(vrst))/2
 set vout = "$&tmp"
+alter vro dc = $vout
+alter vro acmag = 1
 ac lin 1 1meg 1meg
-let tmp = mag(i(vcm_meas))/(2*pi*1e6)
+let tmp = abs(imag(i(vro)))/(2*pi*1e6)
 set cr_f = "$&tmp"
+alter vro acmag = 0
 setplot const
 let g_target = $dvr*$cr_f/(2*$dvin*period)
 alter vro dc = $vout

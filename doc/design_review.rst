@@ -67,8 +67,8 @@ Five cases were raised from the plan and the specification alone. Each was check
      - still open: the output sinks now mirror the fixed reference (vbs) and the folded sources carry tail plus sink, so a branch keeps about 50 uA at every code, and the poly degeneration gives more tail at the same G, but at the lowest-code crossing THD is -33.8 dBc
      - thd row at every corner; thd at ss devices with bcs passives, -20 C, in the crossing table, listed in signoff/pending
    * - A top code of 1.35 times the target cannot correct gm that is 35 % low
-     - fixed: 8 always-on units in place of 15 and a larger full scale give 0.49 to 1.64 of the target at tt
-     - rows range_low and range_high on the dac bench, tune_down and tune_up
+     - 8 always-on units in place of 15 and a larger full scale give 0.50 to 1.41 of the calibrated target at tt, with CR's load outside its plates counted in the target (finding 36); the top is short of 1.54
+     - rows range_low and range_high on the dac bench, tune_down and tune_up; range_high is listed
    * - Replica droop is 2.5/(G R) of the compared difference, not under 0.3 %
      - held for the plan, still open after three attempts: 1.50 % at tt, 1.79 % at ss_cold and 1.40 % at ff_hot with the copy's G R of 159 at tt
      - row replica_droop on the replica_droop block bench, listed in signoff/pending
@@ -152,7 +152,7 @@ Cases found while closing the corners
 Review of the corners landing
 -----------------------------
 
-The corners landing met every binding row at the three corners, but by plate counts fitted against terms that the design equations left out. Its review found nine cases (22 to 30), and a reading of the repairs added five more (31 to 35). Figures are from the schematic, from the sign-off run named in the README unless a development run is named.
+The corners landing met every binding row at the three corners, but by plate counts fitted against terms that the design equations left out. Its review found nine cases (22 to 30), a reading of the repairs added five more (31 to 35), and the repairs' own runs two more (36 and 37). Figures are from the schematic, from the sign-off run named in the README unless a development run is named.
 
 .. list-table::
    :header-rows: 1
@@ -164,16 +164,16 @@ The corners landing met every binding row at the three corners, but by plate cou
      - the replica's input swings between taps above and below vcm while its other gate sits on a vcm line of its own, as every filter unit is driven; the tap below vcm hangs from a copy of the step source through a strong-inversion mirror, because a weak-inversion one raised tau_match to 1.69 % sigma; the positive unit's unused drain got its own folded source, so the pair splits its tail as the negative unit's does
      - rows replica_vs_gm12 and replica_vs_gm34 on the calibrate bench, which hold the replica's reading of each kind of unit to its designed value in the plate rule within 0.5 %
    * - 23: the cutoff was a fit; node time constants were 1.10 to 1.37 times their design values and the response was not Butterworth
-     - every term is measured at the settled code by the calibrate bench's node deck (copy gains and phases, node parasitics and losses, the CDU's n path, CR's and CT's loads, the windows' balance); the time-constant script fits the node totals to the Butterworth magnitude with those terms and sets each node's plates as its total less its parasitic capacitance
-     - rows tau_node1 to tau_node4 (parasitic share of the MIM corner plus half a plate), shape_5mhz, shape_20mhz and group_delay on the calibrate bench; group_delay is listed
+     - every term is measured at the settled code by the calibrate bench's node deck (copy gains and phases, node parasitics and losses, the CDU's n path, CR's and CT's loads, the windows' balance); the time-constant script fits the node totals to the Butterworth magnitude with those terms and sets each node's plates as its total less its parasitic capacitance; the ladder's sources and sink mirror are cascoded, so the segment-to-step ratio holds at 10.00 over the corners instead of 9.84 to 9.92
+     - rows tau_node1 to tau_node4 (parasitic share of the MIM corner plus half a plate), shape_5mhz, shape_20mhz and group_delay on the calibrate bench; tau_node4 (0.94 % at ss_cold, where CR's larger share of load outside its plates meets the MIM corner) and group_delay are listed
    * - 24: 2.1 % of cutoff margin left for the extraction
      - findings 22 and 23 first; the same plate rule applies to the extracted parasitics
      - cutoff rows at the three corners; the extraction is the next step
    * - 25: the copy asymmetry set the passband loss, -1.29 dB at ss 1.08 V 85 C
-     - open; a loop in each unit that drove one tail's gate against the input met it (0.03 to 0.24 %) but raised tau_match to 1.99 % sigma and was taken out; a tail cascode did not fit the headroom; the feedback copies' excess is now a measured term of the plate rule, so it no longer moves the cutoff
+     - open; a loop in each unit that drove one tail's gate against the input met it (0.03 to 0.24 %) but raised tau_match to 1.99 % sigma and was taken out; a tail cascode did not fit the headroom; a fixed share of the negative copy dumped at its folding node met it (-1.05 to -0.47 %) but took gr_node23 to 89 at tt and was not kept; the feedback copies' excess is now a measured term of the plate rule, so it no longer moves the cutoff
      - row copy_asymmetry on the gm_unit bench and passband_hot_low_supply on the calibrate bench, both listed
    * - 26: THD -33.8 dBc at the lowest-code crossing
-     - the positive unit's folded unused drain balances its pair; no change aimed at the linear range
+     - the positive unit's folded unused drain balances its pair; no change aimed at the linear range; -35.8 dBc at code 89 in the crossing run of commit 1922c6b
      - crossing table (thd at ss devices with bcs passives, -20 C)
    * - 27: a trial read wrong after the first large code step, because vcp and vbp had not settled
      - seven reset cycles after every code move instead of three; the search ends 134 cycles after rst_n
@@ -185,7 +185,7 @@ The corners landing met every binding row at the three corners, but by plate cou
      - a bias-good detector holds the logic's count until a copy of the reference current is at its full value, and a drop restarts the search
      - rows slow_ramp_code on the startup bench (12 us ramp at tt), hold_lead on the calibrate bench, bias_good_margin, bias_good_rise and bias_good_idle on the bias_good bench; logic testbench cases for the hold
    * - 30: a drawn core would not fit CI on two cores
-     - MOS capacitors of four fingers, the default truncation tolerance in the decks that hold the logic, source stepping in the dac bench, a shorter step bench
+     - MOS capacitors of four fingers, the default truncation tolerance in the decks that hold the logic, source stepping in the dac bench, a shorter step bench, a bracketed code search in the mismatch and supply benches, and calibrate's trial, response and node decks started from one operating point's node voltages
      - the CPU time of the whole run in the closing note; the run-time note
    * - 31: a passive lead cannot track the copies' lag over the corners
      - no lead; the lag that stays enters the node totals from its measured value
@@ -202,3 +202,9 @@ The corners landing met every binding row at the three corners, but by plate cou
    * - 35: the schematic run could not take the added cases within 60 CPU-minutes
      - cheaper benches, as for finding 30
      - the CPU time of the whole run in the closing note
+   * - 36: the dac bench took its target from CR's plates alone, so it read the tuning range 8.5 % wider than the calibration has
+     - the bench hangs the switch block and the comparator on CR as in CR's window and reads the capacitance at rep_out (4.30 pF at tt, against 4.31 pF from the calibrate bench's node deck)
+     - rows tune_down, tune_up, range_low and range_high on the dac bench; range_high (1.41 at tt) is listed
+   * - 37: the replica's 44 mV input reversal kicked its own vcm line, so 0.30 % of the step was left when the CT window opened
+     - the replica unit's line keeps the filter lines' capacitors with a quarter of their resistor; the bench samples the input before the window's edge and prints the edge beside it
+     - row input_settling on the replica bench

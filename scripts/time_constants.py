@@ -133,6 +133,13 @@ def replica_g(point, terms):
     return terms["ladder_ratio"] / 2 * c_r / point["clock_period_s"] * (1 + terms["replica_balance_pct"] / 100)
 
 
+def capacitor_plates(point, terms):
+    """CR's and CT's plates for the design G, their measured load and the windows' balance taken off."""
+    total = 2 * point["transconductance_s"] * point["clock_period_s"] / (
+        terms["ladder_ratio"] * (1 + terms["replica_balance_pct"] / 100))
+    return round((total - terms["capacitor_load_f"]) / terms["plate_f"])
+
+
 def response(frequencies, totals, g, terms):
     """Output over input current of the node equations with the measured copies, losses and lags."""
     omega_phase = 2 * math.pi * terms["phase_frequency_hz"]
@@ -231,6 +238,7 @@ def main(argv):
     totals, g = fit_totals(t, point, terms)
     counts = plates(totals, terms)
     drawn = [n * terms["plate_f"] + p for n, p in zip(counts, terms["parasitic_f"])]
+    print(f"CR and CT for {point['transconductance_s'] * 1e6:.0f} uS: {capacitor_plates(point, terms)} plates")
     print(f"settled G = {g * 1e6:.1f} uS with {terms['capacitor_plates']} plates on CR and CT")
     for k, (total, parasitic, count) in enumerate(zip(totals, terms["parasitic_f"], counts)):
         ideal = t[k] * g / (2 * math.pi * point["cutoff_hz"])

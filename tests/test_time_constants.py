@@ -138,3 +138,13 @@ def test_weak_n_path_shortens_node_1_alone():
     ideal = tc.capacitors(tc.solve(tc.butterworth(4)), point)
     assert totals[0] == pytest.approx(ideal["C1"] / 2, rel=1e-3)
     assert totals[2] == pytest.approx(ideal["C3"], rel=1e-3)
+
+
+def test_capacitor_plates_leave_out_the_load_and_follow_the_balance():
+    point = tc.load(ROOT / "design" / "filter.toml")
+    terms = ideal_terms()
+    assert tc.capacitor_plates(point, terms) == 40
+    terms["capacitor_load_f"] = 400e-15
+    assert tc.capacitor_plates(point, terms) == 36
+    terms["replica_balance_pct"] = -2.0
+    assert tc.capacitor_plates(point, terms) == 37

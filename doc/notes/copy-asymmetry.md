@@ -91,6 +91,8 @@ The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limi
 
 7. The loop on tail a alone, with the follower (the section above): 0.03 to 0.24 % at the corners and crossings, taken out for tau_match (1.99 % sigma over 8 samples). The same loop with its quarter tails (xst, xrt) at 24 by 4 um: 1.96 %.
 
+8. A fixed ratio at the folding node: gm_unit's cascode xmca split into 29.87 um to outa and 2.13 um to ground, so one fifteenth of da's current is dumped, with the sink xnsa cut to 18.67 um to keep outa's DC balance. On the gm_unit bench (copy of the configuration without the crossing rows, on commit 9ba9402) the asymmetry read -0.78, -1.05 and -0.47 % at tt, ss_cold and ff_hot and 2.58 % at ss 1.08 V 85 C (-1.46 to 1.28 % at tt over half to 1.5 times the calibrated DAC current), and the copies' phase did not move. But the dump device's source is a low impedance at da, which halves the cascode's degeneration, so gr_node23 fell from 104 to 89 at tt and row node_resistance_tt (at least 100) missed. A longer sink (37.33 by 4 um) left it at 88.7, so the PMOS cascode sets it. Any path that takes a fixed share of da's signal has about that share of the cascode's gm, so the ratio cannot be taken there without a longer cascode, whose capacitance at da adds to the copies' phase. Not kept.
+
 ## Command
 
     signoff sim signoff/causal_trim.toml gm_unit --corner tt -j 1
