@@ -5,7 +5,7 @@ Almost all of a bench's CPU time is device evaluation. In one operating point of
 We cut iterations in three places and kept the circuit, the corners, the stimulus, the sample count and every row:
 
 - The default truncation tolerance in the decks that hold the logic (calibrate, thd, ripple).
-- Operating points by source stepping alone in the dac bench, and without the direct iteration in the supply bench.
+- Operating points without the direct iteration in the dac, supply and mismatch benches.
 - A shorter flat base in the step bench.
 
 The MOS capacitors of the vcm lines (xmv in gm_vcm_line) and of vcp (xmvcp) now have 4 fingers instead of 40. This changes nothing in the schematic's run time, where a device is one instance whatever its finger count, but it takes 216 of the core's 990 fingers out of the extracted netlist (36 from each of the five vcm lines and from vcp).
@@ -20,9 +20,9 @@ At tt this took the calibrate transient from 22,922 to 13,694 time points and fr
 
 The direct Newton iteration never converges on the whole circuit (tried up to 1,000 iterations), so every operating point falls back to dynamic gmin stepping, which took 978 to 1,078 iterations at tt. Source stepping reaches the same point in 354 to 455. Every analysis starts its operating point from scratch, and the dac bench takes 42 of them a run.
 
-The dac bench now runs `optran 0 0 1 0 0 0` in its control block: no direct iteration, no gmin stepping, source stepping, and no transient fallback. The fallback is switched off on purpose. Its end state after 10 us need not be an operating point, and when source stepping failed in the tune_dac bench the fallback gave tail errors of -40 to -70 % with nothing but notes in the log. With the fallback off, a failed operating point stops the run with an ngspice error, and the bench fails. If a design change makes source stepping fail there, the error reads "The operating point could not be simulated successfully", and deleting the optran line restores gmin stepping.
+The dac bench ran `optran 0 0 1 0 0 0` for a while (no direct iteration, no gmin stepping, source stepping, and no transient fallback, so that a failed operating point stops the run). Source stepping then failed at ss_cold on a version of the units with a tail gate loop, and the bench went back to gmin stepping without the direct iteration (`option noopiter`).
 
-On the step bench's operating point at tt the two methods agree to 21 nV on every filter node and to 2e-7 of the output current. Source stepping leaves the comparator's SR latch at its metastable point (q = qb = 0.594 V, against 1.2 V and 0 V from gmin stepping). The dac deck holds no comparator. A deck that starts a transient with the comparator in it must hold q and qb with `.ic`, which a transient's operating point keeps and releases at time zero.
+On the step bench's operating point at tt the two methods agree to 21 nV on every filter node and to 2e-7 of the output current. Source stepping leaves the comparator's SR latch at its metastable point (q = qb = 0.594 V, against 1.2 V and 0 V from gmin stepping). The dac deck's comparator only loads CR and is never strobed. A deck that starts a transient with the comparator in it must hold q and qb with `.ic`, which a transient's operating point keeps and releases at time zero.
 
 Source stepping is not robust everywhere, so every other bench keeps gmin stepping. It failed on the supply bench's first operating point at ss_cold and on every operating point of the tune_dac bench, whose behavioural sources decode the code with floor(). The supply bench only skips the direct iteration (`option noopiter`), which saves about 100 iterations an operating point.
 
@@ -120,3 +120,33 @@ The first round, on commit 4b3dda1, cut time points that no figure needs:
 Note that `source` in ngspice 45 loads a file as a new circuit, so the shared script is pulled into each control block with `.include`. Its interface is the vector code, the vector search_bits, the variable code_source (the prefix of the nine code sources) and, for the mismatch bench alone, the variable probe.
 
 Two attempts of that round did not work. The thd and ripple benches at the code of a bench-source search landed on code 181 against the logic's 192 (THD -38.685 dBc). The dac bench with one nested dc sweep a code returned one point a code on a later design and printed nothing.
+
+## Searches and warm starts
+
+Three more cuts came with the cutoff by construction, again with the circuit, corners, samples and rows kept:
+
+- The mismatch bench brackets each sample's threshold from code 140, near the samples' codes at tt, in steps that double from 2, then halves the bracket. It ends on the largest code whose trial reads low, which is the logic's code whenever the decision rises with the code, in about five trials instead of nine. The node offsets are read from the first point of the trial that set the code, which starts from that code's operating point, instead of from one more operating point.
+- The supply bench's search places each trial by a secant through the last two inside the bracket that the trials have left, and halves the bracket from the sixth trial on. At tt it took 5 trials instead of 9, to the same code (115) and the same figures (y_total_us 8.3659, y_rest_us 0.39193), on commit 33e7c26 with and without the change.
+- The calibrate bench finds one operating point at the settled code by gmin stepping, writes its node voltages, and starts its trial, response and node decks from them as nodesets. At tt on commit 33e7c26 every printed figure agreed within 1e-4 of its value without the nodesets, and the three decks took 67 s against 82 s.
+
+The mismatch bench's new search gave tau_match 0.940 % sigma over 30 samples at tt on commit 3008762; the old search was not rerun on that netlist.
+
+## CPU time by bench
+
+The whole .ci/run of commit fc8ba08 took 79 CPU-minutes of user time and 15.1 minutes on 8 cores; that of 9ba9402, before the dac bench hung CR's loads on CR, took 72 and 14.5. The split below comes from sampling each ngspice process's CPU time every 3 s during the run of fc8ba08, so it leaves out the Python benches' own time and the build and tests.
+
+| Bench | CPU minutes |
+|---|---|
+| mismatch | 20.5 |
+| calibrate | 13.2 |
+| dac | 6.7 |
+| ripple | 6.4 |
+| thd | 6.1 |
+| startup | 5.5 (one run, the slowest) |
+| step | 5.4 |
+| supply | 4.8 |
+| replica | 2.7 |
+| replica_droop | 1.8 |
+| the other block benches | 3.5 |
+
+Run alone at ss_cold, the dac bench takes 66 s with CR's loads hung on CR (59 s without the comparator). A process's CPU time also grows with the load on the other cores, so the same bench reads differently from run to run. The aim of 70 CPU-minutes is not met.
