@@ -93,6 +93,17 @@ The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limi
 
 8. A fixed ratio at the folding node: gm_unit's cascode xmca split into 29.87 um to outa and 2.13 um to ground, so one fifteenth of da's current is dumped, with the sink xnsa cut to 18.67 um to keep outa's DC balance. On the gm_unit bench (copy of the configuration without the crossing rows, on commit 9ba9402) the asymmetry read -0.78, -1.05 and -0.47 % at tt, ss_cold and ff_hot and 2.58 % at ss 1.08 V 85 C (-1.46 to 1.28 % at tt over half to 1.5 times the calibrated DAC current), and the copies' phase did not move. But the dump device's source is a low impedance at da, which halves the cascode's degeneration, so gr_node23 fell from 104 to 89 at tt and row node_resistance_tt (at least 100) missed. A longer sink (37.33 by 4 um) left it at 88.7, so the PMOS cascode sets it. Any path that takes a fixed share of da's signal has about that share of the cascode's gm, so the ratio cannot be taken there without a longer cascode, whose capacitance at da adds to the copies' phase. Not kept.
 
+9. The same dump with a longer cascode, to give back the degeneration that the dump takes (both devices at one length, widths scaled to keep Vdsat, sink at 18.67 um). gm_unit bench on copies of commit 60bd2a4 without the crossing rows:
+
+| Cascode length | gr_node23 at tt | phase_neg_deg at tt | copy_asymmetry_pct at tt, ss_cold, ff_hot | at ss 1.08 V 85 C |
+|---|---|---|---|---|
+| 0.35 um (as drawn, no dump; sign-off run of fc8ba08) | 103.5 | -0.94 | 7.16, 7.15, 7.38 | 11.04 |
+| 0.5 um, 42.7 and 3.05 um | 98.0 | -1.31 | -0.20, -0.24, -0.03 | 3.21 |
+| 0.6 um, 51.2 and 3.65 um | 101.8 | -1.62 | 0.03, 0.06, 0.15 | 3.47 |
+| 0.7 um, 59.7 and 4.26 um | 104.6 | -2.01 | 0.05, 0.12, 0.16 | 3.51 |
+
+At 0.6 um the calibrate bench, with the plates left as they were, read a passband of -0.21 dB at tt and -1.00 dB at ss 1.08 V 85 C (-1.60 dB without the dump), and the feedback copies in the filter were still 7.1 % strong at that crossing, against 0.4 % at tt. The headroom rows did not move. The negative copy's phase grows with the cascode's gate area at da, so this trades 0.7 degree of phase_negative, which is open, for the asymmetry, with no margin left on the crossing's passband. Not kept.
+
 ## Command
 
     signoff sim signoff/causal_trim.toml gm_unit --corner tt -j 1
