@@ -91,7 +91,9 @@ meas ac g20 find hdb at=20meg
 meas ac g40 find hdb at=40meg
 let hn = hdb - g1
 meas ac f3 when hn=-3.0103 fall=1
-let phase = cph(i(vload))
+* Phase against the current into the input pin, so that the bench's DC block
+* and source resistance (1.6 ns at tt) stay out of the group delay
+let phase = cph(i(vload)/i(vin_meas))
 meas ac phase_100k find phase at=100k
 meas ac phase_200k find phase at=200k
 .endc

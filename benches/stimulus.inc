@@ -18,10 +18,12 @@ rrstn rst_src rst_n 50
 iref vdd iref 10u
 
 * NORTON INPUT, DC-BLOCKED
+* vin_meas reads the current that enters the IP's input pin.
 itone 0 nin dc 0 ac 1 sin(0 {itone} 1meg {t_tone})
 rsrc nin 0 100k
 csrc nin 0 0.2p
-cblk nin iin 10n
+cblk nin iin_pin 10n
+vin_meas iin_pin iin dc 0
 
 * LOAD
 rload iout vload 1k

@@ -53,9 +53,25 @@ The ladder ratio moved every node's time constant with the corner (see the note 
 
 Nodes 1 to 3 now meet their rows at the three corners. Node 4 misses by 0.04 % at ss_cold (limit 0.9 %).
 
-We traced node 4's spread to the MIM corner. CR carries 377 fF of switch, comparator and wire load against its 32 plates (8.7 % of CR), while node 4 carries 379 fF against 89 plates (3.4 %). The loop sets G from CR, so a MIM corner of +10 % (wcs, ss_cold) lengthens node 4's time constant by about 10 % times the difference of the two shares, +0.5 %, and bcs shortens it by about as much. This accounts for most of the +0.41 and -0.76 % that node 4 moves against tt. The row's limit allows for node 4's own share but not for CR's. Rounding to 88 plates would move all three corners by -1.1 %, so ff_hot would then miss instead. Bringing CR's load share down to node 4's is the next attempt; the load has not yet been split between the switches, the comparator's inputs and the wires.
+We traced node 4's spread to the MIM corner. CR carries 377 fF of switch, comparator and wire load against its 32 plates (8.7 % of CR), while node 4 carries 379 fF against 89 plates (3.4 %). The loop sets G from CR, so a MIM corner of +10 % (wcs, ss_cold) lengthens node 4's time constant by about 10 % times the difference of the two shares, +0.5 %, and bcs shortens it by about as much. This accounts for most of the +0.41 and -0.76 % that node 4 moves against tt. The row's limit allows for node 4's own share but not for CR's. Rounding to 88 plates would move all three corners by -1.1 %, so ff_hot would then miss instead. Bringing CR's load share down to node 4's was the third attempt (below). In the node deck at tt the load splits into 177 fF for rep_out's own devices and the closed steering switch, 59 fF for the comparator's input, 40 fF for the reset switch and its dummy, 36 fF for the three open steering switches and 65 fF of wire estimates (scratch copies of the node deck with one part taken out at a time).
+
+## Third attempt, CR's load cut
+The steering switches (replica_tg) were halved (NMOS 2 by 0.5 um, PMOS 8 by 0.3 um with 2 fingers), which took CR's load outside its plates from 377 to 325 fF at tt (7.6 % of CR instead of 8.7 %). The replica bench's rows held (ct_step 0.07, -0.05 and 0.27 %). The terms measured again at tt (code 141) gave 16, 57, 91 and 87 plates. Calibrate bench on a copy of commit 286758b without the crossing rows:
+
+| Figure | tt | ss_cold | ff_hot | ss, 1.08 V, 85 C |
+|---|---|---|---|---|
+| fc_mhz | 9.95 | 9.90 | 10.15 | 10.25 |
+| tau1_error_pct to tau4_error_pct | -0.39, -0.26, 0.48, -0.51 | -3.05, -0.71, 0.39, -0.69 | 5.86, -0.02, 0.08, -0.90 | 1.07, 1.01, 1.29, 0.00 |
+| group_delay_error_pct | 15.6 | 15.5 | 15.1 | 17.6 |
+
+Node 4's spread over the corners fell from 1.17 to 0.39 %, but the rounding now puts its plates 0.5 % short at tt, so ff_hot reads -0.902 % against -0.9 %. Node 1, whose parasitic share (24 %) is far above CR's, now moves more with the MIM corner and reads 5.86 % at ff_hot (limit 4.7 %). Not kept.
 
 Terms averaged over the three corners give the same plates. They would move only the design values that the rows compare against, with the circuit unchanged, so they were not used.
+
+## Group delay at the input pin
+The calibrate bench read the group delay from the Norton source, through the bench's 10 nF DC block and 100 kohm source resistance. Those add 1.6 ns at tt, 3.8 % of the ideal 41.6 ns (scratch copy of the response deck of the sign-off run of fc8ba08: 48.44 ns from the source, 46.87 ns from the pin). The bench now takes the phase of the output against the current into the input pin (vin_meas in the stimulus), so that group_delay_error_pct is the IP's own. The magnitude figures still refer to the source, as the specification's check does.
+
+The time-constant script's node equations, with the terms measured at tt and the lags as pure delays at their 10 MHz phase, predict a delay error of 6.2 % for the plates in use, against 12.7 % measured at the pin. The lags are larger at low frequency than their 10 MHz phase implies, or a term is missing; this was not traced.
 
 ## Commands
 
