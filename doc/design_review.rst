@@ -165,12 +165,12 @@ The corners landing met every binding row at the three corners, but by plate cou
      - rows replica_vs_gm12 and replica_vs_gm34 on the calibrate bench, which hold the replica's reading of each kind of unit to its designed value in the plate rule within 0.5 %
    * - 23: the cutoff was a fit; node time constants were 1.10 to 1.37 times their design values and the response was not Butterworth
      - every term is measured at the settled code by the calibrate bench's node deck (copy gains and phases, node parasitics and losses, the CDU's n path, CR's and CT's loads, the windows' balance); the time-constant script fits the node totals to the Butterworth magnitude with those terms and sets each node's plates as its total less its parasitic capacitance; the ladder's sources and sink mirror are cascoded, so the segment-to-step ratio holds at 10.00 over the corners instead of 9.84 to 9.92
-     - rows tau_node1 to tau_node4 (parasitic share of the MIM corner plus half a plate), shape_5mhz, shape_20mhz and group_delay on the calibrate bench; tau_node4 (0.94 % at ss_cold, where CR's larger share of load outside its plates meets the MIM corner) and group_delay are listed
+     - rows tau_node1 to tau_node4 (parasitic share of the MIM corner plus half a plate), shape_5mhz, shape_20mhz and group_delay on the calibrate bench; tau_node4 (0.94 % at ss_cold, where CR's larger share of load outside its plates meets the MIM corner) and group_delay (11.7 to 13.3 %, read against the current into the input pin) are listed
    * - 24: 2.1 % of cutoff margin left for the extraction
      - findings 22 and 23 first; the same plate rule applies to the extracted parasitics
      - cutoff rows at the three corners; the extraction is the next step
    * - 25: the copy asymmetry set the passband loss, -1.29 dB at ss 1.08 V 85 C
-     - open; a loop in each unit that drove one tail's gate against the input met it (0.03 to 0.24 %) but raised tau_match to 1.99 % sigma and was taken out; a tail cascode did not fit the headroom; a fixed share of the negative copy dumped at its folding node met it (-1.05 to -0.47 %) but took gr_node23 to 89 at tt and was not kept; the feedback copies' excess is now a measured term of the plate rule, so it no longer moves the cutoff
+     - open; a loop in each unit that drove one tail's gate against the input met it (0.03 to 0.24 %) but raised tau_match to 1.99 % sigma and was taken out; a tail cascode did not fit the headroom; a fixed share of the negative copy dumped at its folding node met it (-1.05 to -0.47 %) but took gr_node23 to 89 at tt, and under a longer cascode cost the negative copy 0.7 degree of phase, so neither was kept; the feedback copies' excess is now a measured term of the plate rule, so it no longer moves the cutoff
      - row copy_asymmetry on the gm_unit bench and passband_hot_low_supply on the calibrate bench, both listed
    * - 26: THD -33.8 dBc at the lowest-code crossing
      - the positive unit's folded unused drain balances its pair; no change aimed at the linear range; -35.8 dBc at code 89 in the crossing run of commit 1922c6b

@@ -27,7 +27,7 @@ The search starts once rst_n is high and the internal bias-good signal has risen
 
 ## Results
 
-Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit fc8ba08 (SIGNOFF OPEN, 15.1 minutes on 8 cores, 79 CPU-minutes of user time). Every figure is from the schematic, because no layout exists yet. The calibrate bench settles at codes 146, 175 and 132 at tt, ss_cold and ff_hot.
+Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit b9d26f4 (SIGNOFF OPEN, 14.2 minutes on 8 cores, 73 CPU-minutes of user time). Every figure is from the schematic, because no layout exists yet. The calibrate bench settles at codes 146, 175 and 132 at tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The project's own rows from the design reviews, same run:
 | tau_node4 | -0.9 to 0.9 % | 0.53 | 0.94, missed | -0.23 | calibrate |
 | shape_5mhz | -0.3 to 0.3 dB | -0.02 | -0.05 | 0.05 | calibrate |
 | shape_20mhz | -1 to 1 dB | -0.71 | -0.88 | 0.04 | calibrate |
-| group_delay | -5 to 5 % | 16.5, missed | 17.0, missed | 15.6, missed | calibrate |
+| group_delay (at the input pin) | -5 to 5 % | 12.7, missed | 13.3, missed | 11.7, missed | calibrate |
 | trial_settling | at most 0.1 mV | 0.28, missed | 0.44, missed | 0.10 | calibrate |
 | passband_hot_low_supply (ss, 1.08 V, 85 C) | -1 to 1 dB | | -1.60, missed | | calibrate |
 | hold_lead | at least 0 ns | 599 | 462 | 710 | calibrate |

@@ -21,7 +21,7 @@ Schematic, one run each of calibrate, thd and replica on commit 1922c6b (cascode
 | passband (dB) | calibrate | -1.60, missed (-1) | -0.69 | -0.86 | -0.66 |
 | stopband (dB) | calibrate | 46.3 | 44.2 | 46.2 | 44.7 |
 | response at 20 MHz against Butterworth (dB) | calibrate | -0.36 | -0.11 | -0.66 | -0.23 |
-| group delay (ns, ideal 41.6) | calibrate | 49.6 | 48.5 | 48.4 | 48.5 |
+| group delay from the source, through the DC block (ns, ideal 41.6) | calibrate | 49.6 | 48.5 | 48.4 | 48.5 |
 | node time constants against design (%) | calibrate | 0.8, 2.3, 2.0, 1.9 | 5.7, 0.8, 0.0, 0.2 | -1.4, 0.4, 0.4, 0.5 | 2.4, 0.3, 0.4, 0.7 |
 | worst trial against its own operating point (mV) | calibrate | 0.94 | 0.07 | 0.10 | 0.79 |
 | power (mW) | calibrate | 3.60 | 2.84 | 2.28 | 4.25, over (3.6) |

@@ -133,20 +133,20 @@ The mismatch bench's new search gave tau_match 0.940 % sigma over 30 samples at 
 
 ## CPU time by bench
 
-The whole .ci/run of commit fc8ba08 took 79 CPU-minutes of user time and 15.1 minutes on 8 cores; that of 9ba9402, before the dac bench hung CR's loads on CR, took 72 and 14.5. The split below comes from sampling each ngspice process's CPU time every 3 s during the run of fc8ba08, so it leaves out the Python benches' own time and the build and tests.
+The whole .ci/run of commit b9d26f4 took 73 CPU-minutes of user time and 14.2 minutes on 8 cores. That of fc8ba08, with the same benches but for the group delay's reference, took 79 and 15.1, and that of 9ba9402, before the dac bench hung CR's loads on CR, 72 and 14.5. The split below comes from sampling each ngspice process's CPU time every 3 s during the runs of fc8ba08 and b9d26f4, so it leaves out the Python benches' own time and the build and tests.
 
-| Bench | CPU minutes |
-|---|---|
-| mismatch | 20.5 |
-| calibrate | 13.2 |
-| dac | 6.7 |
-| ripple | 6.4 |
-| thd | 6.1 |
-| startup | 5.5 (one run, the slowest) |
-| step | 5.4 |
-| supply | 4.8 |
-| replica | 2.7 |
-| replica_droop | 1.8 |
-| the other block benches | 3.5 |
+| Bench | CPU minutes, fc8ba08 | CPU minutes, b9d26f4 |
+|---|---|---|
+| mismatch | 20.5 | 17.6 |
+| calibrate | 13.2 | 11.7 |
+| dac | 6.7 | 6.6 |
+| ripple | 6.4 | 6.0 |
+| thd | 6.1 | 5.7 |
+| startup | 5.5 | 5.4 (one run, the slowest) |
+| step | 5.4 | 5.0 |
+| supply | 4.8 | 4.0 |
+| replica | 2.7 | 2.5 |
+| replica_droop | 1.8 | 1.8 |
+| the other block benches | 3.5 | 3.4 |
 
 Run alone at ss_cold, the dac bench takes 66 s with CR's loads hung on CR (59 s without the comparator). A process's CPU time also grows with the load on the other cores, so the same bench reads differently from run to run. The aim of 70 CPU-minutes is not met.

@@ -104,6 +104,8 @@ The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limi
 
 At 0.6 um the calibrate bench, with the plates left as they were, read a passband of -0.21 dB at tt and -1.00 dB at ss 1.08 V 85 C (-1.60 dB without the dump), and the feedback copies in the filter were still 7.1 % strong at that crossing, against 0.4 % at tt. The headroom rows did not move. The negative copy's phase grows with the cascode's gate area at da, so this trades 0.7 degree of phase_negative, which is open, for the asymmetry, with no margin left on the crossing's passband. Not kept.
 
+10. The 0.6 um cascode with a larger dumped share, one twelfth (50.27 and 4.57 um, sink 18.33 um), aimed at the crossing's passband. gm_unit bench on a copy of commit b9d26f4 without the crossing rows: asymmetry -1.83, -1.85 and -1.67 % at tt, ss_cold and ff_hot, gr_node23 99.7 at tt (row node_resistance_tt, at least 100, missed by 0.3), phase_neg_deg -1.63 at tt. Calibrate bench with the plates left as they were: passband -0.04 dB at tt and -0.83 dB at ss 1.08 V 85 C, where the feedback copies were still 5.0 % strong. Not kept, because node_resistance_tt misses and the negative copy's phase is 0.7 degree worse.
+
 ## Command
 
     signoff sim signoff/causal_trim.toml gm_unit --corner tt -j 1

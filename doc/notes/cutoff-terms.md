@@ -73,6 +73,19 @@ The calibrate bench read the group delay from the Norton source, through the ben
 
 The time-constant script's node equations, with the terms measured at tt and the lags as pure delays at their 10 MHz phase, predict a delay error of 6.2 % for the plates in use, against 12.7 % measured at the pin. The lags are larger at low frequency than their 10 MHz phase implies, or a term is missing; this was not traced.
 
+## Third attempt on the group delay, a fit that weights it
+The plate rule fits the magnitude alone. We added the low-frequency delay error of the node equations to the fit as one more residual, with a weight that let the equations' delay error fall from 6.2 to 4.4 % for 0.19 dB at 5 MHz. That gave 17, 57, 94 and 87 plates. Calibrate bench on a copy of commit b9d26f4 without the crossing rows, with design/filter.toml as it is (so the time-constant rows, which compare against the magnitude fit, do not apply):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| group_delay_error_pct, plate rule (sign-off run of b9d26f4) | 12.7 | 13.3 | 11.7 |
+| group_delay_error_pct, delay weighted | 10.7 | 11.2 | 9.7 |
+| shape_5mhz_db, delay weighted | 0.15 | 0.12 | 0.22 |
+| shape_20mhz_db, delay weighted | -0.66 | -0.82 | 0.08 |
+| fc_mhz, delay weighted | 9.90 | 9.79 | 10.15 |
+
+The delay falls by two points, as the equations predict, and the 6.5 points that the equations do not explain stay. With shape_5mhz within 0.08 dB of its limit at ff_hot, weighting the delay further would cost that row before the delay reached 5 %. Not kept. The delay can only come down with the lag at its causes (rows phase_positive, phase_negative and cdu_phase).
+
 ## Commands
 
     python3 scripts/time_constants.py design/filter.toml
