@@ -146,11 +146,16 @@ def tran_deck(vdd, stimulus):
     return deck("* calibrate: supply ramp, reset and SAR search on transistors", body)
 
 
+def code_alters(vdd, code):
+    """alter lines that set the code sources to a code."""
+    return [f"alter vd_code{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(9)]
+
+
 def ac_deck(vdd, stimulus, code):
     sources = [f"vd_code{bit} d_code{bit} 0 dc {vdd if RESET_CODE >> bit & 1 else 0}" for bit in range(9)]
     sources += [f"vd_{name} d_{name} 0 dc {vdd * level}" for name, level in PHASES_AFTER_DONE.items()]
     sources += ["vd_done d_done 0 dc 0", "vd_at_limit d_at_limit 0 dc 0"]
-    alters = [f"alter vd_code{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(9)]
+    alters = code_alters(vdd, code)
     body = AC.format(stimulus=stimulus, sources="\n".join(sources), alters="\n".join(alters))
     return deck("* calibrate: response at the reset code and at the settled code", body, logic=False)
 
@@ -163,7 +168,7 @@ def trials_deck(vdd, codes):
                 "+ d_rst_cap d_int_r d_int_t d_dump d_rev d_strobe d_done d_at_limit causal_trim"]
     runs = []
     for k, code in enumerate(codes):
-        runs += [f"alter vd_code{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(9)]
+        runs += code_alters(vdd, code)
         runs += ["tran 0.2n 161n 0 5n", "let compared = v(xdut.cr) - v(xdut.ct)",
                  f"meas tran own{k} find compared at=159n"]
         runs += [f"meas tran own{k}_{index} find v(xdut.{line}) at=8n" for index, line in enumerate(LINES)]
@@ -215,8 +220,7 @@ def main():
     logic_trials = measures(log, trial_names + ["swing_cr", "swing_ct"])
     # One operating point by gmin stepping at the settled code; its node
     # voltages start every later operating point of this run as nodesets.
-    settled = [f"alter vd_code{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(9)]
-    settled_nodes = operating_point("calibrate_op", trials_deck(vdd, [code]), settled)
+    settled_nodes = operating_point("calibrate_op", trials_deck(vdd, [code]), code_alters(vdd, code))
     own = measures(run("calibrate_trials", warm(trials_deck(vdd, walk), settled_nodes)),
                    [f"own{k}" for k in range(9)] + [f"own{k}_{index}" for k in range(9) for index in range(len(LINES))])
     decision_error = [logic_trials[f"decision{k}"] - own[f"own{k}"] for k in range(9)]

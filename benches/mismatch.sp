@@ -63,6 +63,7 @@ setplot const
 let draw_first = @$probe$delvto_field
 let draw_change = 0
 set code_source = vd_code
+let search_bits = 0
 * The search ends on the largest code whose trial reads low, or on 0 when none
 * does, which is the logic's code whenever the decision is monotonic in the
 * code. It starts near the codes of the samples at tt, brackets the threshold
@@ -77,16 +78,8 @@ let next = start
 let trial = 0
 let final_trial = 0
 while high_code - low_code gt 1
-  setplot const
-  let code_bit = 0
-  while code_bit < 9
-    if floor(next / 2^code_bit) % 2
-      alter $code_source$&code_bit dc = $&vdd_level
-    else
-      alter $code_source$&code_bit dc = 0
-    end
-    let code_bit = code_bit + 1
-  end
+  let code = next
+  .include benches/code_search.inc
 
   tran 0.2n 191n 0 5n
   meas tran q_end find v(xdut.q) at=190n
@@ -132,15 +125,7 @@ echo "code = $&code"
 * FILTER NODE OFFSETS FROM VCM
 * The trial that set the code started from the operating point at that code,
 * with the phase sources at their time-zero values, so its first point serves.
-let code_bit = 0
-while code_bit < 9
-  if floor(code / 2^code_bit) % 2
-    alter $code_source$&code_bit dc = $&vdd_level
-  else
-    alter $code_source$&code_bit dc = 0
-  end
-  let code_bit = code_bit + 1
-end
+.include benches/code_search.inc
 if final_trial eq 0
   op
 else
