@@ -133,7 +133,7 @@ The mismatch bench's new search gave tau_match 0.940 % sigma over 30 samples at 
 
 ## CPU time by bench
 
-The whole .ci/run of commit b9d26f4 took 73 CPU-minutes of user time and 14.2 minutes on 8 cores. That of fc8ba08, with the same benches but for the group delay's reference, took 79 and 15.1, and that of 9ba9402, before the dac bench hung CR's loads on CR, 72 and 14.5. The split below comes from sampling each ngspice process's CPU time every 3 s during the runs of fc8ba08 and b9d26f4, so it leaves out the Python benches' own time and the build and tests.
+The whole .ci/run of commit b9d26f4 took 73 CPU-minutes of user time and 14.2 minutes on 8 cores, and that of 885cefa, whose benches differ only in how they are written, 84 and 16.5. That of fc8ba08, with the same benches but for the group delay's reference, took 79 and 15.1, and that of 9ba9402, before the dac bench hung CR's loads on CR, 72 and 14.5. The split below comes from sampling each ngspice process's CPU time every 3 s during the runs of fc8ba08 and b9d26f4, so it leaves out the Python benches' own time and the build and tests.
 
 | Bench | CPU minutes, fc8ba08 | CPU minutes, b9d26f4 |
 |---|---|---|
