@@ -180,8 +180,9 @@ def trials_deck(vdd, codes):
 def nodes_deck(vdd, code):
     upper = levels()
     core, top = "design/cdcta_core.spice", "design/causal_trim.spice"
-    counts = core_nodes.plates(upper[core])
-    opened = core_nodes.open_core(upper[core], upper[top])
+    core_text = upper.get(core) or core_nodes.subcircuit(Path(environment("SIGNOFF_NETLIST")).read_text(), "cdcta_core")
+    counts = core_nodes.plates(core_text)
+    opened = core_nodes.open_core(core_text, upper[top])
     del upper[top]
     upper[core] = opened
     body = NODES.format(quiet=QUIET.format(vdd=vdd), sources=core_nodes.sources(vdd, code, PHASES_NODES),

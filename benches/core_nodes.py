@@ -10,6 +10,9 @@ PLATE_NODES = ["n1", "n2", "n3", "n4", "cr", "ct"]
 FREQUENCIES = (1e6, 10e6)
 TIME_CONSTANTS = (0.382683, 1.08239, 1.57716, 1.53073)
 PLATE = re.compile(r"^x\w+\s+(\w+)\s+\w+\s+mim_x(\d+)\s*(?:;.*)?$", re.I)
+DRAWN_PLATE = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$", re.I)
+UNIT_PLATE_UM = 9.0
+SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
 
 # Forward copy into each node, the feedback copies, and the unit kind of each
 FORWARD = {"gm1": ("n2", "n1"), "gm2": ("n3", "n2"), "gm3": ("n4", "n3"), "gm4": ("iout", "n4")}
@@ -18,24 +21,53 @@ FEEDBACK = {"gm1": ("nsum", "n1", 1), "gm2": ("nsum", "n2", 1), "gm3": ("n2", "n
 
 # NETLIST
 
+def metres(value):
+    match = re.fullmatch(r"([-+0-9.eE]+?)([unpfm]?)", value.lower())
+    if not match:
+        raise BenchError(f"unreadable size {value}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def plate(line):
+    """(node, unit plates) of a plate line, schematic or extracted, else None."""
+    match = PLATE.match(line.strip())
+    if match:
+        return match.group(1).lower(), int(match.group(2))
+    match = DRAWN_PLATE.match(line.strip())
+    if not match:
+        return None
+    sizes = dict(item.split("=", 1) for item in match.group(3).lower().split() if "=" in item)
+    if any(abs(metres(sizes.get(key, "0")) * 1e6 - UNIT_PLATE_UM) > 1e-3 for key in ("w", "l")):
+        return match.group(1).lower(), None
+    return match.group(1).lower(), 1
+
+
 def plates(core_text):
     """Unit plates on each capacitor node of the core; a node with none is fatal."""
     counts = dict.fromkeys(PLATE_NODES, 0)
     for line in core_text.splitlines():
-        match = PLATE.match(line.strip())
-        if match and match.group(1).lower() in counts:
-            counts[match.group(1).lower()] += int(match.group(2))
+        found = plate(line)
+        if found and found[0] in counts:
+            if found[1] is None:
+                raise BenchError(f"a plate on {found[0]} is not the unit plate: {line.strip()}")
+            counts[found[0]] += found[1]
     empty = [node for node, count in counts.items() if count == 0]
     if empty:
         raise BenchError("no plates found on " + ", ".join(empty))
     return counts
 
 
+def subcircuit(netlist, name):
+    """One subcircuit's text from a netlist, or None."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", netlist)
+    return match.group(0) if match else None
+
+
 def open_core(core_text, top_text):
     """The core and the top level with the filter nodes, CR and CT brought out and their plates removed."""
     lines = []
     inside = False
-    for line in core_text.splitlines():
+    for line in re.sub(r"\n\+\s*", " ", core_text).splitlines():
         if line.lower().startswith(".subckt cdcta_core "):
             inside = True
             line = line.replace(".subckt cdcta_core ", ".subckt cdcta_core_open ", 1) + " " + " ".join(NODES)
@@ -43,8 +75,8 @@ def open_core(core_text, top_text):
             inside = False
             line = ".ends cdcta_core_open"
         elif inside:
-            match = PLATE.match(line.strip())
-            if match and match.group(1).lower() in PLATE_NODES:
+            found = plate(line)
+            if found and found[0] in PLATE_NODES:
                 continue
         lines.append(line)
     core = "\n".join(lines)

@@ -55,9 +55,10 @@ let tmp = v(xdut.vcm)
 set vcm_first = "$&tmp"
 
 * One device's threshold draw is read at every trial and again before the .ac.
-* A change would mean the die was drawn again during the search.
+* A change would mean the die was drawn again during the search. The device is
+* the comparator's, because the extracted core's devices are renumbered.
 set delvto_field = "[delvto]"
-set probe = n.xdut.xcore.xgmr.xm2.nsg13_lv_nmos
+set probe = n.xdut.xcmp.xm2.nsg13_lv_nmos
 
 setplot const
 let draw_first = @$probe$delvto_field

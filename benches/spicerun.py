@@ -32,10 +32,24 @@ def text(path, root):
     return Path(root, path).read_text().replace("$ROOT", str(root))
 
 
+def defined(netlist):
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
+
+
 def levels(root=None):
-    """The upper levels' netlists by path, as the decks include them."""
+    """The upper levels' netlists by path, as the decks include them.
+
+    A level whose subcircuits the tool's netlist already holds (the extracted
+    core) is left out, so that the extraction is the one simulated.
+    """
     root = root or os.getcwd()
-    return {level: text(level, root) for level in LEVELS}
+    given = defined(Path(environment("SIGNOFF_NETLIST")).read_text())
+    upper = {}
+    for level in LEVELS:
+        content = text(level, root)
+        if not defined(content) <= given:
+            upper[level] = content
+    return upper
 
 
 def deck(title, body, logic=True, root=None, upper=None):

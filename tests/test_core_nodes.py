@@ -51,6 +51,41 @@ def test_open_core_removes_only_the_capacitor_plates():
     assert core_nodes.instance(opened).split()[1:4] == ["vdd", "0", "iin"]
 
 
+EXTRACTED = """* cdcta_core, extracted by Magic
+.subckt cdcta_core iin iout vcm ibias vbs icdu rep_inp rep_inn rep_out cr ct vdd_cdu
++ vdd vss
+X0 n1 vss cap_cmim w=9u l=9u
+X1 n1 vss cap_cmim l=9u w=9u
+X2 n2 vss cap_cmim w=9u l=9u
+X3 n3 vss cap_cmim w=9u l=9u
+X4 n4 vss cap_cmim w=9u l=9u
+X5 cr vss cap_cmim w=9u l=9u
+X6 ct vss cap_cmim w=9u l=9u
+X7 vcm1 vss cap_cmim w=9u l=9u
+X8 sa vbn1 vss vss sg13_lv_nmos ad=1.14p pd=6.38u as=2.04p ps=12.68u w=6u l=1u
+Cw1 n1 vss 2.1e-15
+.ends cdcta_core"""
+
+
+def test_extracted_plates_counted_and_removed():
+    assert core_nodes.plates(EXTRACTED) == {"n1": 2, "n2": 1, "n3": 1, "n4": 1, "cr": 1, "ct": 1}
+    opened = core_nodes.open_core(EXTRACTED, TOP)
+    assert ".subckt cdcta_core_open iin iout vcm ibias vbs icdu rep_inp rep_inn rep_out cr ct vdd_cdu vdd vss n1 n2 n3 n4 nsum" in opened
+    assert "X0 " not in opened and "X6 " not in opened
+    assert "X7 vcm1 vss cap_cmim" in opened and "Cw1 n1 vss 2.1e-15" in opened
+
+
+def test_extracted_plate_of_another_size_fails():
+    with pytest.raises(BenchError, match="unit plate"):
+        core_nodes.plates(EXTRACTED.replace("X2 n2 vss cap_cmim w=9u l=9u", "X2 n2 vss cap_cmim w=9u l=18u"))
+
+
+def test_subcircuit_found_by_name():
+    netlist = "* cells\n.subckt other a b\nr1 a b 1k\n.ends other\n" + EXTRACTED + "\n"
+    assert core_nodes.subcircuit(netlist, "cdcta_core") == EXTRACTED.split("\n", 1)[1]
+    assert core_nodes.subcircuit(netlist, "missing") is None
+
+
 def test_open_core_without_the_core_fails():
     with pytest.raises(BenchError):
         core_nodes.open_core(CORE.replace("cdcta_core ", "other "), TOP)

@@ -86,8 +86,6 @@ foreach dev n.xdac.xbig.nsg13_lv_pmos n.xdac.xu8.xu0.xu0.xu0.xu0.xu0.xp.nsg13_lv
 end
 let tmp = 1e3*worst
 echo "dac_headroom_mv = $&tmp"
-let tmp = 1e3*(@n.xcore.xgm4.xu.xmta.nsg13_lv_nmos$vds_field - @n.xcore.xgm4.xu.xmta.nsg13_lv_nmos$vdss_field)
-echo "tail_headroom_mv = $&tmp"
 
 * FINAL VALUES OF THE SEARCH STEPS
 foreach code 128 64 32

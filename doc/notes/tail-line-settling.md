@@ -29,7 +29,7 @@ The error is the tail current at t_window (150 ns) after the code edge, against 
 
 The DAC output itself is within 0.01 %. The lines' capacitance is the same as before. With the poly degeneration the DAC's full scale is 34 % larger, so the tail diode's 1/gm is lower at every code. Gate capacitance on the filter units' source lines (4 pF each behind a 144 or 288 um rppd) dragged the tail line through the units and gave up to 0.68 % at tt, so it was not kept (see the note on the copies' excess phase).
 
-At the top code the DAC and the tails leave the saturation region at ff_hot (dac_headroom_mv -9.5, tail_headroom_mv -44), and the tail sits at 0.1 mV at tt. No corner calibrates there, and these prints have no row.
+At the top code the DAC and the tails leave the saturation region at ff_hot (dac_headroom_mv -9.5, tail_headroom_mv -44), and the tail sits at 0.1 mV at tt. No corner calibrates there, and these prints have no row. The tails' figure is no longer printed since the bench simulates the extracted core, whose devices are renumbered; the gm_unit bench reads the tails' headroom at the calibrated G.
 
 ## Command
     signoff sim signoff/causal_trim.toml tune_dac --corner ss_cold
