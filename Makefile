@@ -21,3 +21,6 @@ test: rtl
 signoff: rtl
 	signoff run signoff/causal_trim.toml
 	cat signoff/pending
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/cdcta_core.gds doc/plots/cdcta_core_layout.png
