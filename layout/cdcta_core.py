@@ -114,6 +114,243 @@ def new_layout():
 
 
 # CDU, BIAS AND LINES
+PITCH = 0.9  # channel track pitch
+RAIL = 2.0
+
+
+def free_x(drops, net, x1, x2, y1, y2, step):
+    """x for a Metal3 drop from y1 to y2, on a drop of the same net or clear of every other."""
+    shared = [dx for other, dx, _, _ in drops if other == net and min(x1, x2) <= dx <= max(x1, x2)]
+    sweep = [x1 + step * i for i in range(int(abs(x2 - x1) / abs(step) + 1e-6) + 1)]
+    for x in shared + sweep:
+        if all(abs(x - dx) >= 0.55 or y2 < dy1 - 0.5 or y1 > dy2 + 0.5 or (net == other and x == dx)
+               for other, dx, dy1, dy2 in drops):
+            return round(x, 3)
+    raise ValueError(f"no room for a drop in {x1:.2f}..{x2:.2f}")
+
+
+def drop(block, drops, net, tracks, x1, x2, y, gate):
+    """Metal3 from a bar (Metal2) or a gate strap (Metal1) to the net's channel track."""
+    ty = tracks[net]["y"]
+    # gates search from the right, so bars keep the left of narrow devices
+    if gate:
+        x = free_x(drops, net, x2, x1, min(y, ty), max(y, ty), -0.05)
+    else:
+        x = free_x(drops, net, x1, x2, min(y, ty), max(y, ty), 0.05)
+    drops.append((net, x, min(y, ty), max(y, ty)))
+    if gate:
+        block.via(x, y, "Metal1", "Metal3", 1, 1)
+        block.box("Metal2", x - 0.15, y - 0.3, x + 0.15, y + 0.3)  # M2.d
+    else:
+        block.via(x, y, "Metal2", "Metal3", 1, 1)
+    block.via(x, ty, "Metal2", "Metal3", 1, 1)
+    block.box("Metal3", x - 0.15, min(y, ty) - 0.1, x + 0.15, max(y, ty) + 0.1)
+    tracks[net]["x"] += [x]
+
+
+def draw_row(block, groups, x, align, kind, rail, rail_y, tracks, drops):
+    """One row of MOS groups, gate side towards the channel, sources on the rail side.
+
+    A group is (gate net, units), a unit (name, w, l, ng, drain, source); the
+    units of a group share one gate strap and may interdigitate.
+    """
+    top = kind == "pmos"  # the PMOS row lies over the channel
+    for gate, units in groups:
+        placed = []
+        for name, w, l, ng, drain, source in units:
+            finger = w / ng
+            device = block.mos(kind, x, align if top else align - finger, w, l, ng,
+                               gate="bottom" if top else "top")
+            device["nets"] = [source if i % 2 == 0 else drain for i in range(len(device["columns"]))]
+            placed.append(device)
+            x = device["active"].right + 1.2
+        x += 1.0
+
+        if top:
+            first, last = placed[0]["active"], placed[-1]["active"]
+            high = max(device["active"].top for device in placed)
+            block.box("pSD", first.left - 0.3, first.bottom - 0.3, last.right + 0.3, high + 0.3)
+
+        # sources on the rail
+        for device in placed:
+            for column, net in zip(device["columns"], device["nets"]):
+                if net == rail:
+                    edge = column.top if top else column.bottom
+                    block.box("Metal1", column.left, edge, column.right, rail_y)
+
+        # gate strap across the group
+        first, last = placed[0]["gate"], placed[-1]["gate"]
+        block.box("Metal1", first.left, first.bottom, last.right, first.top)
+        drop(block, drops, gate, tracks, first.left + 0.15, last.right - 0.15, first.center().y, gate=True)
+
+        # bars, one level for each net whose span overlaps another's
+        spans = {}
+        for device in placed:
+            left, right = device["active"].left - 0.45, device["active"].right + 0.45
+            for net in dict.fromkeys(device["nets"]):
+                if net == rail:
+                    continue
+                x1, x2 = spans.get(net, (left, right))
+                spans[net] = (min(x1, left), max(x2, right))
+        levels = []
+        for net, (x1, x2) in spans.items():
+            level = 0
+            while any(lv == level and not (x2 < a - 0.25 or x1 > b + 0.25) for lv, a, b in levels):
+                level += 1
+            levels.append((level, x1, x2))
+            y = align + 0.6 + 0.8 * level if top else align - 0.6 - 0.8 * level
+            for device in placed:
+                for column, column_net in zip(device["columns"], device["nets"]):
+                    if column_net == net:
+                        assert column.bottom + 0.3 < y < column.top - 0.3, f"no room for bar {net}"
+                        block.via(column.center().x, y, "Metal1", "Metal2", 1, 1)
+            block.box("Metal2", x1, y - 0.15, x2, y + 0.15)
+            drop(block, drops, net, tracks, x1 + 0.15, x2 - 0.15, y, gate=False)
+    return x
+
+
+def draw_rows(layout, name, pmos, nmos, nets, ports, top):
+    """PMOS row on vdd over a channel of Metal2 tracks over an NMOS row on vss."""
+    block = Block(layout, name)
+    low = max(w / ng for _, units in nmos for _, w, _, ng, _, _ in units)
+    high = max(w / ng for _, units in pmos for _, w, _, ng, _, _ in units)
+    nmos_top = RAIL + 1.0 + low
+    tracks = {net: {"y": nmos_top + 1.4 + PITCH * i, "x": []} for i, net in enumerate(nets)}
+    pmos_bottom = nmos_top + 2.8 + PITCH * (len(nets) - 1)
+    vdd_y = pmos_bottom + high + 1.0
+
+    drops = []
+    right = draw_row(block, nmos, 1.5, nmos_top, "nmos", "vss", RAIL, tracks, drops)
+    right = max(right, draw_row(block, pmos, 1.5, pmos_bottom, "pmos", "vdd", vdd_y, tracks, drops))
+    width = right + 2.0
+
+    # channel and ports
+    for net, track in tracks.items():
+        x1, x2 = min(track["x"]) - 0.15, max(track["x"]) + 0.15
+        x2 = max(x2, x1 + 0.6)  # M2.d where the drops meet on one column
+        y = track["y"]
+        if net in ports:
+            x2 = width
+            block.via(right, y, "Metal2", "Metal3", 1, 1)
+            stub = block.box("Metal3", right - 0.25, y - 0.25, width, y + 0.25)
+            block.pin(net, "Metal3", stub)
+            if top:
+                block.label(net, "Metal3", width - 0.3, y)
+        block.box("Metal2", x1, y - 0.15, x2, y + 0.15)
+
+    # rails and wells
+    for net, y1, tap in (("vss", 0, "ptap1"), ("vdd", vdd_y, "ntap1")):
+        for metal in METALS[:3]:
+            block.pin(net, metal, block.box(metal, 0, y1, width, y1 + RAIL))
+        x = 1.0
+        while x + 1.0 < width - 1.0:
+            block.via(x + 0.5, y1 + 1.0, "Metal1", "Metal3", 2, 2)
+            x += 5.0
+        block.tap(tap, 1.0, y1 + 0.5, 1.0, width=width - 2.0)
+        if top:
+            block.label(net, "Metal2", 0.5, y1 + 1.0)
+    block.box("NWell", 0.5, pmos_bottom - 1.2, width - 0.5, vdd_y + 1.5)
+    return block
+
+
+def draw_cdu(layout, top=False):
+    pmos = [
+        ("iref", [  # reference and its copies
+            ("xpnr", 8, 1, 2, "nr", "vdd"),
+            ("xpcn", 8, 1, 2, "vcn", "vdd"),
+            ("xpr", 8, 1, 2, "iref", "vdd"),
+            ("xpna", 8, 1, 2, "na", "vdd"),
+            ("xpsp", 40, 1, 8, "sp", "vdd"),  # class-A sources side by side
+            ("xpsn", 40, 1, 8, "sn", "vdd"),
+        ]),
+        ("vca", [
+            ("xpspc", 32, 0.5, 8, "p", "sp"),
+            ("xpsnc", 32, 0.5, 8, "n", "sn"),
+        ]),
+        ("vca", [("xdca", 1.5, 1.5, 1, "vca", "vdd")]),
+        ("vcp", [("xtqp", 2.45, 1, 1, "qp", "vdd")]),
+        ("vcp", [
+            ("xdcp", 19.2, 0.25, 6, "vcp", "qp"),
+            ("xpac", 96, 0.25, 24, "a", "pa1"),
+            ("xpzc", 96, 0.25, 24, "z", "zp"),
+        ]),
+        ("a", [  # xpa and xpz interdigitated
+            ("xpa", 8, 1, 2, "pa1", "vdd"),
+            ("xpz", 8, 1, 2, "zp", "vdd"),
+            ("xpz", 8, 1, 2, "zp", "vdd"),
+            ("xpa", 8, 1, 2, "pa1", "vdd"),
+            ("xpa", 8, 1, 2, "pa1", "vdd"),
+            ("xpz", 8, 1, 2, "zp", "vdd"),
+            ("xpz", 8, 1, 2, "zp", "vdd"),
+            ("xpa", 8, 1, 2, "pa1", "vdd"),
+        ]),
+    ]
+    nmos = [
+        ("nr", [
+            ("xnr", 3.2, 1, 1, "nr", "vss"),
+            ("xncp", 3.2, 1, 1, "vcp", "vss"),
+        ]),
+        ("qn", [("xdqn", 6.4, 1, 1, "qn", "vss")]),
+        ("vcn", [("xdcn", 6.4, 0.25, 2, "vcn", "qn")]),
+        ("na", [
+            ("xnna", 12.8, 1, 2, "na", "vss"),
+            ("xnca", 12.8, 1, 2, "vca", "vss"),
+        ]),
+        ("p", [  # xnp1 and xnp2 interdigitated
+            ("xnp1", 8, 1, 2, "p", "vss"),
+            ("xnp2", 8, 1, 2, "pn2", "vss"),
+            ("xnp2", 8, 1, 2, "pn2", "vss"),
+            ("xnp1", 8, 1, 2, "p", "vss"),
+        ]),
+        ("vcn", [
+            ("xnpc2", 32, 0.25, 8, "a", "pn2"),
+            ("xnzc", 32, 0.25, 8, "z", "zn"),
+        ]),
+        ("n", [  # xnn1 and xnn2 interdigitated
+            ("xnn1", 8, 1, 2, "n", "vss"),
+            ("xnn2", 8, 1, 2, "zn", "vss"),
+            ("xnn2", 8, 1, 2, "zn", "vss"),
+            ("xnn1", 8, 1, 2, "n", "vss"),
+        ]),
+    ]
+    nets = ["p", "n", "z", "iref", "nr", "vcn", "qn", "vcp", "qp", "na", "vca", "sp", "sn",
+            "a", "pn2", "pa1", "zp", "zn"]
+    return draw_rows(layout, "cdu", pmos, nmos, nets, ["p", "n", "z", "iref"], top)
+
+
+def draw_gm_bias(layout, top=False):
+    pmos = [
+        ("vbp", [("xrp", 12, 0.5, 2, "rd", "vdd")]),
+        ("vcp", [
+            ("xrc", 7.5, 0.35, 1, "vbp", "rd"),
+            ("xgp2", 8, 0.35, 1, "vcp", "yp"),
+            ("xgp1", 3.25, 0.5, 1, "yp", "vdd"),
+        ]),
+        ("vf", [
+            ("xfp", 4, 2, 1, "vf", "vdd"),
+            ("xgnp", 4, 2, 1, "vcn", "vdd"),
+        ]),
+    ]
+    nmos = [
+        ("vbn", [
+            ("xdn", 12, 1, 2, "vbn", "vss"),
+            ("xrt", 6, 1, 1, "rs", "vss"),
+            ("xgpt", 6, 1, 1, "yp", "vss"),
+        ]),
+        ("vcm", [("xrm", 20, 1, 4, "rd", "rs")]),
+        ("vbs", [
+            ("xrns", 5, 2, 1, "rx", "vss"),
+            ("xgps", 5, 2, 1, "vcp", "vss"),
+            ("xfn", 5, 2, 1, "vf", "vss"),
+        ]),
+        ("vcn", [
+            ("xrnc", 32, 0.5, 8, "vbp", "rx"),
+            ("xgn2", 8, 0.5, 2, "vcn", "yn"),
+            ("xgn1", 1.9, 2, 1, "yn", "vss"),
+        ]),
+    ]
+    nets = ["vbn", "vbs", "vcm", "rs", "rx", "yn", "vcn", "vf", "yp", "vcp", "vbp", "rd"]  # NMOS-only nets low
+    return draw_rows(layout, "gm_bias", pmos, nmos, nets, ["vbn", "vbs", "vbp", "vcp", "vcn", "vcm"], top)
 
 
 # CORE
@@ -127,7 +364,11 @@ def main():
     parser.add_argument("--cell", default="cdcta_core")
     args = parser.parse_args()
     layout = new_layout()
-    builders = {"cdcta_core": draw_core}
+    builders = {
+        "cdcta_core": draw_core,
+        "cdu": lambda layout: draw_cdu(layout, top=True),
+        "gm_bias": lambda layout: draw_gm_bias(layout, top=True),
+    }
     block = builders[args.cell](layout)
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
     layout.write(args.gds)
