@@ -157,7 +157,7 @@ def draw_row(block, groups, x, align, kind, rail, rail_y, tracks, drops):
     top = kind == "pmos"  # the PMOS row lies over the channel
     for gate, units in groups:
         placed = []
-        for name, w, l, ng, drain, source in units:
+        for _, w, l, ng, drain, source in units:
             finger = w / ng
             device = block.mos(kind, x, align if top else align - finger, w, l, ng,
                                gate="bottom" if top else "top")
@@ -166,6 +166,7 @@ def draw_row(block, groups, x, align, kind, rail, rail_y, tracks, drops):
             x = device["active"].right + 1.2
         x += 1.0
 
+        # one pSD over the group, as the units' own ones sit closer than pSD.b allows
         if top:
             first, last = placed[0]["active"], placed[-1]["active"]
             high = max(device["active"].top for device in placed)
@@ -349,8 +350,93 @@ def draw_gm_bias(layout, top=False):
             ("xgn1", 1.9, 2, 1, "yn", "vss"),
         ]),
     ]
-    nets = ["vbn", "vbs", "vcm", "rs", "rx", "yn", "vcn", "vf", "yp", "vcp", "vbp", "rd"]  # NMOS-only nets low
+    # nets of the NMOS row alone take the low tracks, so few drops cross
+    nets = ["vbn", "vbs", "vcm", "rs", "rx", "yn", "vcn", "vf", "yp", "vcp", "vbp", "rd"]
     return draw_rows(layout, "gm_bias", pmos, nmos, nets, ["vbn", "vbs", "vbp", "vcp", "vcn", "vcm"], top)
+
+
+def draw_lines(layout, top=False):
+    """Bias and vcm line resistors over the lines' MOS capacitors."""
+    block = Block(layout, "lines")
+    column = 20.5  # one capacitor and its line's resistors
+    cap_y, bus_y, res_y = RAIL + 1.0, 54.6, 59.0
+    vdd_y = res_y + 36 + 1.5
+    height = vdd_y + RAIL
+    buses = {net: bus_y + PITCH * i for i, net in enumerate(["vbn", "vbs", "vbp", "vcm"])}
+    stubs = []  # nets led up to the top edge in Metal3
+
+    def resistor(x, w, l, bottom):
+        cell, trans = block.pcell("rppd", x, res_y, w=f"{w}u", l=f"{l}u")
+        low, high = block.shapes_of(cell, trans, "Metal1")
+        xc = low.center().x
+        block.box("Metal1", xc - 0.15, buses[bottom], xc + 0.15, low.top)
+        block.via(xc, buses[bottom], "Metal1", "Metal2", 1, 1)
+        y = high.center().y
+        block.via(xc, y, "Metal1", "Metal3", 1, 1)
+        block.box("Metal2", xc - 0.4, y - 0.15, xc + 0.4, y + 0.15)  # M2.d
+        return xc, y
+
+    # MOS CAPACITORS AND THEIR LINES
+    lines = [("1", "vcm1", 1), ("2", "vcm2", 1), ("3", "vcm3", 1), ("4", "vcm4", 1), ("r", "vcmb", 1),
+             (None, "rep_inn", 4)]  # the replica's own line has a quarter of the resistor
+    for i, (k, vcm, w) in enumerate(lines):
+        x = 1.0 + column * i
+        block.tap("ptap1", x, 0.5, cap_y + 50.0)
+        cap = block.mos("nmos", x + 1.6, cap_y, 200, 4, 4, gate="top")
+        for col in cap["columns"]:
+            block.box("Metal1", col.left, RAIL - 0.5, col.right, col.bottom)
+        xc, _ = resistor(x + 3.0, w, 9, "vcm")
+        strap = cap["gate"].center().y
+        block.via(xc, strap, "Metal1", "Metal3", 1, 1)
+        block.box("Metal2", xc - 0.4, strap - 0.15, xc + 0.4, strap + 0.15)  # M2.d
+        stubs.append((vcm, xc, strap))  # from the gate over the resistor to the top
+        if k:
+            for net, offset, length in (("vbn", 7.0, 18), ("vbs", 9.0, 36), ("vbp", 11.0, 36)):
+                stubs.append((net + k, *resistor(x + offset, 0.5, length, net)))
+    x = 1.0 + column * len(lines)
+    block.tap("ptap1", x, 0.5, cap_y + 50.0)
+
+    # VCP CAPACITOR
+    # Its gate faces the vss rail, so the vcp stub can leave to the right under the buses.
+    x += 3.0
+    for tap_x in (x, x + 22.0):
+        strip = block.tap("ntap1", tap_x, cap_y + 0.8, 50)
+        block.box("Metal1", strip.left, strip.top, strip.right, vdd_y + 0.5)
+    cap = block.mos("pmos", x + 2.1, cap_y + 1.0, 200, 4, 4, gate="bottom")
+    for col in cap["columns"]:
+        block.box("Metal1", col.left, col.top, col.right, vdd_y + 0.5)
+    block.box("NWell", x - 0.5, cap_y + 0.3, x + 23.5, cap["active"].top + 1.0)
+    width = x + 24.0
+    xc, y = cap["gate"].right - 0.5, cap["gate"].center().y
+    block.via(xc, y, "Metal1", "Metal3", 1, 1)
+    block.box("Metal2", xc - 0.4, y - 0.15, xc + 0.4, y + 0.15)  # M2.d
+    block.pin("vcp", "Metal3", block.box("Metal3", xc - 0.25, y - 0.25, width, y + 0.25))
+    if top:
+        block.label("vcp", "Metal3", width - 0.3, y)
+
+    # INPUT BUSES AND PORTS
+    for net, y in buses.items():
+        block.box("Metal2", 3.5, y - 0.15, width - 0.5, y + 0.15)
+        block.via(width - 0.75, y, "Metal2", "Metal3", 1, 1)
+        block.pin(net, "Metal3", block.box("Metal3", width - 1.0, y - 0.25, width, y + 0.25))
+        if top:
+            block.label(net, "Metal3", width - 0.3, y)
+    for net, xc, y in stubs:
+        block.pin(net, "Metal3", block.box("Metal3", xc - 0.25, y - 0.1, xc + 0.25, height))
+        if top:
+            block.label(net, "Metal3", xc, height - 0.3)
+
+    # RAILS
+    for net, y1, metals in (("vss", 0, METALS[:3]), ("vdd", vdd_y, METALS[:2])):
+        for metal in metals:
+            block.pin(net, metal, block.box(metal, 0, y1, width, y1 + RAIL))
+        x = 1.0
+        while x + 1.0 < width - 1.0:
+            block.via(x + 0.5, y1 + 1.0, "Metal1", metals[-1], 2, 2)
+            x += 5.0
+        if top:
+            block.label(net, "Metal2", 0.5, y1 + 1.0)
+    return block
 
 
 # CORE
@@ -368,6 +454,7 @@ def main():
         "cdcta_core": draw_core,
         "cdu": lambda layout: draw_cdu(layout, top=True),
         "gm_bias": lambda layout: draw_gm_bias(layout, top=True),
+        "lines": lambda layout: draw_lines(layout, top=True),
     }
     block = builders[args.cell](layout)
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
