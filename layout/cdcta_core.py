@@ -114,11 +114,11 @@ def new_layout():
 
 
 # CDU, BIAS AND LINES
-PITCH = 0.9  # channel track pitch
-RAIL = 2.0
+TRACK_PITCH = 0.9  # channel track pitch
+RAIL_WIDTH = 2.0
 
 
-def free_x(drops, net, x1, x2, y1, y2, step):
+def free_drop_x(drops, net, x1, x2, y1, y2, step):
     """x for a Metal3 drop from y1 to y2, on a drop of the same net or clear of every other."""
     shared = [dx for other, dx, _, _ in drops if other == net and min(x1, x2) <= dx <= max(x1, x2)]
     sweep = [x1 + step * i for i in range(int(abs(x2 - x1) / abs(step) + 1e-6) + 1)]
@@ -129,14 +129,14 @@ def free_x(drops, net, x1, x2, y1, y2, step):
     raise ValueError(f"no room for a drop in {x1:.2f}..{x2:.2f}")
 
 
-def drop(block, drops, net, tracks, x1, x2, y, gate):
+def channel_drop(block, drops, net, tracks, x1, x2, y, gate):
     """Metal3 from a bar (Metal2) or a gate strap (Metal1) to the net's channel track."""
     ty = tracks[net]["y"]
     # gates search from the right, so bars keep the left of narrow devices
     if gate:
-        x = free_x(drops, net, x2, x1, min(y, ty), max(y, ty), -0.05)
+        x = free_drop_x(drops, net, x2, x1, min(y, ty), max(y, ty), -0.05)
     else:
-        x = free_x(drops, net, x1, x2, min(y, ty), max(y, ty), 0.05)
+        x = free_drop_x(drops, net, x1, x2, min(y, ty), max(y, ty), 0.05)
     drops.append((net, x, min(y, ty), max(y, ty)))
     if gate:
         block.via(x, y, "Metal1", "Metal3", 1, 1)
@@ -148,7 +148,7 @@ def drop(block, drops, net, tracks, x1, x2, y, gate):
     tracks[net]["x"] += [x]
 
 
-def draw_row(block, groups, x, align, kind, rail, rail_y, tracks, drops):
+def draw_mos_row(block, groups, x, align, kind, rail, rail_y, tracks, drops):
     """One row of MOS groups, gate side towards the channel, sources on the rail side.
 
     A group is (gate net, units), a unit (name, w, l, ng, drain, source); the
@@ -180,9 +180,10 @@ def draw_row(block, groups, x, align, kind, rail, rail_y, tracks, drops):
                     block.box("Metal1", column.left, edge, column.right, rail_y)
 
         # gate strap across the group
-        first, last = placed[0]["gate"], placed[-1]["gate"]
-        block.box("Metal1", first.left, first.bottom, last.right, first.top)
-        drop(block, drops, gate, tracks, first.left + 0.15, last.right - 0.15, first.center().y, gate=True)
+        strap = block.box("Metal1", placed[0]["gate"].left, placed[0]["gate"].bottom,
+                          placed[-1]["gate"].right, placed[0]["gate"].top)
+        channel_drop(block, drops, gate, tracks, strap.left + 0.15, strap.right - 0.15, strap.center().y,
+                     gate=True)
 
         # bars, one level for each net whose span overlaps another's
         spans = {}
@@ -206,23 +207,23 @@ def draw_row(block, groups, x, align, kind, rail, rail_y, tracks, drops):
                         assert column.bottom + 0.3 < y < column.top - 0.3, f"no room for bar {net}"
                         block.via(column.center().x, y, "Metal1", "Metal2", 1, 1)
             block.box("Metal2", x1, y - 0.15, x2, y + 0.15)
-            drop(block, drops, net, tracks, x1 + 0.15, x2 - 0.15, y, gate=False)
+            channel_drop(block, drops, net, tracks, x1 + 0.15, x2 - 0.15, y, gate=False)
     return x
 
 
-def draw_rows(layout, name, pmos, nmos, nets, ports, top):
+def draw_two_rows(layout, name, pmos, nmos, nets, ports, top):
     """PMOS row on vdd over a channel of Metal2 tracks over an NMOS row on vss."""
     block = Block(layout, name)
     low = max(w / ng for _, units in nmos for _, w, _, ng, _, _ in units)
     high = max(w / ng for _, units in pmos for _, w, _, ng, _, _ in units)
-    nmos_top = RAIL + 1.0 + low
-    tracks = {net: {"y": nmos_top + 1.4 + PITCH * i, "x": []} for i, net in enumerate(nets)}
-    pmos_bottom = nmos_top + 2.8 + PITCH * (len(nets) - 1)
+    nmos_top = RAIL_WIDTH + 1.0 + low
+    tracks = {net: {"y": nmos_top + 1.4 + TRACK_PITCH * i, "x": []} for i, net in enumerate(nets)}
+    pmos_bottom = nmos_top + 2.8 + TRACK_PITCH * (len(nets) - 1)
     vdd_y = pmos_bottom + high + 1.0
 
     drops = []
-    right = draw_row(block, nmos, 1.5, nmos_top, "nmos", "vss", RAIL, tracks, drops)
-    right = max(right, draw_row(block, pmos, 1.5, pmos_bottom, "pmos", "vdd", vdd_y, tracks, drops))
+    right = draw_mos_row(block, nmos, 1.5, nmos_top, "nmos", "vss", RAIL_WIDTH, tracks, drops)
+    right = max(right, draw_mos_row(block, pmos, 1.5, pmos_bottom, "pmos", "vdd", vdd_y, tracks, drops))
     width = right + 2.0
 
     # channel and ports
@@ -242,7 +243,7 @@ def draw_rows(layout, name, pmos, nmos, nets, ports, top):
     # rails and wells
     for net, y1, tap in (("vss", 0, "ptap1"), ("vdd", vdd_y, "ntap1")):
         for metal in METALS[:3]:
-            block.pin(net, metal, block.box(metal, 0, y1, width, y1 + RAIL))
+            block.pin(net, metal, block.box(metal, 0, y1, width, y1 + RAIL_WIDTH))
         x = 1.0
         while x + 1.0 < width - 1.0:
             block.via(x + 0.5, y1 + 1.0, "Metal1", "Metal3", 2, 2)
@@ -316,7 +317,7 @@ def draw_cdu(layout, top=False):
     ]
     nets = ["p", "n", "z", "iref", "nr", "vcn", "qn", "vcp", "qp", "na", "vca", "sp", "sn",
             "a", "pn2", "pa1", "zp", "zn"]
-    return draw_rows(layout, "cdu", pmos, nmos, nets, ["p", "n", "z", "iref"], top)
+    return draw_two_rows(layout, "cdu", pmos, nmos, nets, ["p", "n", "z", "iref"], top)
 
 
 def draw_gm_bias(layout, top=False):
@@ -352,17 +353,17 @@ def draw_gm_bias(layout, top=False):
     ]
     # nets of the NMOS row alone take the low tracks, so few drops cross
     nets = ["vbn", "vbs", "vcm", "rs", "rx", "yn", "vcn", "vf", "yp", "vcp", "vbp", "rd"]
-    return draw_rows(layout, "gm_bias", pmos, nmos, nets, ["vbn", "vbs", "vbp", "vcp", "vcn", "vcm"], top)
+    return draw_two_rows(layout, "gm_bias", pmos, nmos, nets, ["vbn", "vbs", "vbp", "vcp", "vcn", "vcm"], top)
 
 
 def draw_lines(layout, top=False):
     """Bias and vcm line resistors over the lines' MOS capacitors."""
     block = Block(layout, "lines")
     column = 20.5  # one capacitor and its line's resistors
-    cap_y, bus_y, res_y = RAIL + 1.0, 54.6, 59.0
+    cap_y, bus_y, res_y = RAIL_WIDTH + 1.0, 54.6, 59.0
     vdd_y = res_y + 36 + 1.5
-    height = vdd_y + RAIL
-    buses = {net: bus_y + PITCH * i for i, net in enumerate(["vbn", "vbs", "vbp", "vcm"])}
+    height = vdd_y + RAIL_WIDTH
+    buses = {net: bus_y + TRACK_PITCH * i for i, net in enumerate(["vbn", "vbs", "vbp", "vcm"])}
     stubs = []  # nets led up to the top edge in Metal3
 
     def resistor(x, w, l, bottom):
@@ -384,7 +385,7 @@ def draw_lines(layout, top=False):
         block.tap("ptap1", x, 0.5, cap_y + 50.0)
         cap = block.mos("nmos", x + 1.6, cap_y, 200, 4, 4, gate="top")
         for col in cap["columns"]:
-            block.box("Metal1", col.left, RAIL - 0.5, col.right, col.bottom)
+            block.box("Metal1", col.left, RAIL_WIDTH - 0.5, col.right, col.bottom)
         xc, _ = resistor(x + 3.0, w, 9, "vcm")
         strap = cap["gate"].center().y
         block.via(xc, strap, "Metal1", "Metal3", 1, 1)
@@ -429,7 +430,7 @@ def draw_lines(layout, top=False):
     # RAILS
     for net, y1, metals in (("vss", 0, METALS[:3]), ("vdd", vdd_y, METALS[:2])):
         for metal in metals:
-            block.pin(net, metal, block.box(metal, 0, y1, width, y1 + RAIL))
+            block.pin(net, metal, block.box(metal, 0, y1, width, y1 + RAIL_WIDTH))
         x = 1.0
         while x + 1.0 < width - 1.0:
             block.via(x + 0.5, y1 + 1.0, "Metal1", metals[-1], 2, 2)
