@@ -1,12 +1,16 @@
 ROOT := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: rtl calibrate capacitors test signoff
+.PHONY: rtl layout layout-png calibrate capacitors test signoff
 
 rtl:
 	bash scripts/build_rtl.sh
 
-calibrate: rtl
+layout:
+	$(PYTHON_EXE) layout/cdcta_core.py build/gds/cdcta_core.gds
+
+calibrate: rtl layout
 	signoff sim signoff/causal_trim.toml calibrate --corner tt
 
 capacitors:
@@ -18,7 +22,8 @@ test: rtl
 	bash tests/logic/run.sh
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/cdcta_core.toml
 	signoff run signoff/causal_trim.toml
 	cat signoff/pending
 

@@ -68,14 +68,4 @@ xdvcp vdd vcp mim_x8               ; cascode gates held to their own rails
 xmvcp vdd vcp vdd vdd sg13_lv_pmos w=200u l=4u ng=4   ; 9 pF, the units pump vcp through the cascodes' Cgs
 xdvcn vcn vss mim_x8
 
-* WIRE LOAD ESTIMATES
-xwn1 n1 vss cparasitic c=30f
-xwn2 n2 vss cparasitic c=40f
-xwn3 n3 vss cparasitic c=40f
-xwn4 n4 vss cparasitic c=30f
-xwsum nsum vss cparasitic c=30f
-xwrep rep_out vss cparasitic c=20f
-xwcr cr vss cparasitic c=15f
-xwct ct vss cparasitic c=15f
-xwib ibias vss cparasitic c=40f
 .ends cdcta_core
