@@ -908,8 +908,211 @@ def draw_lines(layout, top=False):
 
 
 # CORE
+TRACK = 1.0                      # channel pitch, 0.5 um Metal2 tracks
+CHANNEL_ORDER = [                # bottom to top; a column shared by two nets sets their order
+    "vcp", "vbp", "vbs", "ibias", "vcmb", "vbpr", "vbsr", "vcn", "rep_inn",
+    "vbp4", "vbs4", "vbn4", "vcm4", "vbp3", "vbs3", "vbn3", "vbp2", "vbn2", "vcm2", "vcm3",
+    "vbp1", "vbs1", "vbn1", "vcm1", "nsum", "n4", "vbnr", "n3", "n2", "n1", "vbs2",
+]
+ROW_X = 104.6
+
+
+class Wiring:
+    """Top-level wires by net, so that two nets drawn too close fail at once."""
+
+    def __init__(self, block):
+        self.block = block
+        self.shapes = {}
+        self.drops = []
+
+    def box(self, net, layer, x1, y1, x2, y2):
+        box = self.block.box(layer, x1, y1, x2, y2)
+        self.shapes.setdefault(layer, []).append((net, box))
+        return box
+
+    def vertical(self, net, layer, x, y1, y2, width=0.5):
+        return self.box(net, layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def horizontal(self, net, layer, y, x1, x2, width=0.5):
+        return self.box(net, layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def via(self, net, x, y, bottom, top):
+        self.block.via(x, y, bottom, top, 1, 1)
+        names = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for layer in names:
+            self.box(net, layer, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    def check(self, spacing=0.25):
+        clashes = []
+        for layer, shapes in self.shapes.items():
+            for index, (net, box) in enumerate(shapes):
+                grown = box.enlarged(spacing - 0.001, spacing - 0.001)
+                for other, other_box in shapes[index + 1:]:
+                    if other != net and grown.overlaps(other_box):
+                        clashes.append(f"{layer}: {net} {box} against {other} {other_box}")
+        if clashes:
+            raise RuntimeError("wires too close:\n" + "\n".join(clashes))
+
+
+def pin_of(ports, net, index=0):
+    return ports[net][index][1]
+
+
 def draw_core(layout):
-    raise NotImplementedError("cdcta_core is not assembled yet")
+    core = Block(layout, "cdcta_core")
+    wires = Wiring(core)
+    tracks = {net: 1.0 + TRACK * k for k, net in enumerate(CHANNEL_ORDER)}
+    top_of_channel = 1.0 + TRACK * len(CHANNEL_ORDER)
+    row_y = top_of_channel + 0.5
+
+    # PLACEMENT
+    row = core.place(draw_gm_row(layout), ROW_X, row_y)
+    lines = draw_lines(layout)
+    lines_ports = core.place(lines, 0, -lines.cell.dbbox().height())
+    line_caps = draw_line_caps(layout)
+    caps_top = -lines.cell.dbbox().height() - 1.0
+    caps_ports = core.place(line_caps, 0.1, caps_top - line_caps.cell.dbbox().height())
+    array = draw_cap_array(layout)
+    array_x = 166.8
+    array_ports = core.place(array, array_x, -3.0 - array.cell.dbbox().height())
+    bias = draw_gm_bias(layout)
+    cdu = draw_cdu(layout)
+    column_x = array_x + array.cell.dbbox().width() + 12.0
+    bias_top = -3.0
+    cdu_top = bias_top - bias.cell.dbbox().height() - 1.5
+    # mirrored, so the pins face the corridor on the left
+    bias_ports = core.place(bias, column_x + bias.cell.dbbox().width(), bias_top - bias.cell.dbbox().height(), 2, True)
+    cdu_ports = core.place(cdu, column_x + cdu.cell.dbbox().width(), cdu_top - cdu.cell.dbbox().height(), 2, True)
+
+    # CHANNEL
+    reach = {}
+
+    def to_track(net, x, y_from, layer="Metal3"):
+        wires.drops.append((net, x, "down" if y_from > tracks[net] else layer))
+        wires.vertical(net, layer, x, y_from, tracks[net])
+        wires.via(net, x, tracks[net], "Metal2", layer)
+        reach.setdefault(net, []).append(x)
+
+    # row stubs down to their tracks
+    for net, boxes in row.items():
+        if net not in tracks:
+            continue
+        for layer, box in boxes:
+            if layer == "Metal3":
+                to_track(net, box.center().x, box.top)
+
+    # lines: top pins straight up, right-side pins through the left corridor
+    for net, boxes in lines_ports.items():
+        layer, box = boxes[0]
+        if net in tracks and box.top >= -0.01:
+            to_track(net, box.center().x, box.bottom)
+    corridor = 155.5
+    for net in ("vbn", "vbs", "vbp", "vcp"):
+        box = pin_of(lines_ports, net)
+        track_net = "ibias" if net == "vbn" else net
+        y = box.center().y
+        wires.via(track_net, box.right - 0.3, y, "Metal2", "Metal3")
+        wires.horizontal(track_net, "Metal2", y, box.right - 0.3, corridor)
+        wires.via(track_net, corridor, y, "Metal2", "Metal3")
+        to_track(track_net, corridor, y)
+        corridor += 1.2
+
+    # line capacitors: Metal4 over the lines block
+    for net, boxes in caps_ports.items():
+        layer, box = boxes[0]
+        if net in tracks:
+            x = box.center().x
+            wires.via(net, x, box.top - 0.3, "Metal3", "Metal4")
+            to_track(net, x, box.top - 0.3, "Metal4")
+
+    # capacitor array
+    for net in ("n1", "n2", "n3", "n4"):
+        box = pin_of(array_ports, net)
+        to_track(net, box.center().x, box.top)
+
+    # gm_bias and cdu pins through the right corridor
+    corridor = column_x - 1.0
+    for ports, nets in ((bias_ports, {"vbn": "ibias", "vbs": "vbs", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vcm": "vcmb"}),
+                        (cdu_ports, {"n": "nsum", "z": "n1"})):
+        for port, net in nets.items():
+            box = pin_of(ports, port)
+            y = box.center().y
+            wires.via(net, box.left + 0.3, y, "Metal2", "Metal3")
+            wires.horizontal(net, "Metal2", y, box.left + 0.3, corridor)
+            wires.via(net, corridor, y, "Metal2", "Metal3")
+            to_track(net, corridor, y)
+            corridor -= 1.2
+
+    # shared rails of the row, down at its left end
+    rails = {net: pin_of(row, net) for net in ("vdd", "vcp", "vcn")}
+    for offset, net in ((5.1, "vdd"), (6.6, "vcn"), (8.1, "vcp")):
+        x, rail = ROW_X - offset, rails[net]
+        wires.horizontal(net, "Metal2", rail.center().y, x, ROW_X + 0.5, rail.height())
+        wires.via(net, x, rail.center().y, "Metal2", "Metal3")
+        if net == "vdd":
+            wires.vertical(net, "Metal3", x, rail.center().y, -1.0)
+            wires.via(net, x, -1.0, "Metal2", "Metal3")
+        else:
+            to_track(net, x, rail.center().y)
+
+    # tracks
+    for net, xs in reach.items():
+        wires.horizontal(net, "Metal2", tracks[net], min(xs), max(xs))
+
+    # VDD: a bus along the lines' top rail to gm_bias, and line_caps' stub
+    bias_rail = [box for layer, box in bias_ports["vdd"] if layer == "Metal2"][0]
+    wires.box("vdd", "Metal2", 0, -2.0, bias_rail.right, 0)
+    wires.box("vdd", "Metal2", bias_rail.left, bias_rail.bottom, bias_rail.right, 0)
+    stub = pin_of(caps_ports, "vdd")
+    wires.vertical("vdd", "Metal3", stub.center().x, stub.top - 0.5, -1.0, 1.0)
+    wires.via("vdd", stub.center().x, -1.0, "Metal2", "Metal3")
+
+    # VSS: the row's lower rail, carried on to both ends, and Metal4 straps from each block's rail
+    vss_rail = [box for layer, box in row["vss"] if box.bottom < row_y + 3][0]
+    strap_x = column_x + cdu.cell.dbbox().width() - 1.5
+    wires.box("vss", "Metal2", 0, vss_rail.bottom, strap_x + 1.5, vss_rail.top)
+    vss_y = vss_rail.center().y
+    lines_rail = [box for layer, box in lines_ports["vss"] if layer == "Metal3"][0]
+    bias_vss = [box for layer, box in bias_ports["vss"] if layer == "Metal3"][0]
+    cdu_vss = [box for layer, box in cdu_ports["vss"] if layer == "Metal3"][0]
+    for x, rail in ((1.5, lines_rail), (bias_vss.right - 1.5, bias_vss), (strap_x, cdu_vss)):
+        wires.via("vss", x, rail.center().y, "Metal3", "Metal4")
+        wires.vertical("vss", "Metal4", x, rail.center().y, vss_y, 1.0)
+        wires.via("vss", x, vss_y, "Metal2", "Metal4")
+    for layer, box in caps_ports["vss"]:
+        wires.box("vss", "Metal3", box.left, box.top - 0.5, box.right, lines_rail.top)
+    # the array's sheet joins both its stubs, and the right one lies under the row's output
+    box = array_ports["vss"][0][1]
+    wires.vertical("vss", "Metal3", box.center().x, box.top - 0.5, vss_y, box.width())
+    wires.via("vss", box.center().x, vss_y, "Metal2", "Metal3")
+
+    # PORTS
+    def label(net, layer, box):
+        core.box(layer, box.left, box.bottom, box.right, box.top)
+        core.label(net, layer, box.center().x, box.center().y)
+
+    for net in ("iout", "rep_inp", "rep_out"):
+        label(net, "Metal3", pin_of(row, net))
+    for net in ("cr", "ct"):
+        label(net, "Metal3", pin_of(array_ports, net))
+    label("iin", "Metal3", pin_of(cdu_ports, "p"))
+    label("icdu", "Metal3", pin_of(cdu_ports, "iref"))
+    label("vcm", "Metal3", pin_of(lines_ports, "vcm"))
+    label("vdd_cdu", "Metal3", [box for layer, box in cdu_ports["vdd"] if layer == "Metal3"][0])
+    for net in ("ibias", "vbs", "rep_inn"):
+        x = min(reach[net])
+        label(net, "Metal2", pya.DBox(x - 0.25, tracks[net] - 0.25, x + 0.25, tracks[net] + 0.25))
+    label("vdd", "Metal2", pya.DBox(0, -2.0, 2.0, 0))
+    label("vss", "Metal2", pya.DBox(0, vss_rail.bottom, 2.0, vss_rail.top))
+
+    for net, boxes in list(row.items()) + list(array_ports.items()):
+        for layer, box in boxes:
+            if layer == "Metal3":
+                wires.shapes.setdefault(layer, []).append((net, box))
+    core.wires = wires
+    if os.environ.get("CORE_NO_CHECK") is None:
+        wires.check()
+    return core
 
 
 def main():
