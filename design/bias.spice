@@ -34,7 +34,7 @@ xpd pm pm vdd vdd sg13_lv_pmos w=8u l=2u               ; no cascode, the step an
 * alone carries the 50 uA that sets vcm.
 xpv pv pm vdd vdd sg13_lv_pmos w=40u l=2u ng=5         ; 50 uA
 xpvc vcm vpc pv vdd sg13_lv_pmos w=80u l=1u ng=10
-xnv vcm vcm sv vss sg13_lv_nmos w=40u l=1u ng=8       ; pair device at the pair's current density
+xnv vcm vcm sv vss sg13_lv_nmos w=40u l=1u ng=4       ; pair device at the pair's current density
 xrt1 sv rt1 vss rppd w=1u l=4.5u                        ; tail headroom, about 0.18 V
 xrt2 rt1 rt2 vss rppd w=1u l=4.5u
 xrt3 rt2 rt3 vss rppd w=1u l=4.5u
