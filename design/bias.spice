@@ -51,7 +51,7 @@ xrup2 ru1 ru2 vss rppd w=1u l=9u
 xrup3 ru2 ru3 vss rppd w=1u l=9u
 xrup4 ru3 ru4 vss rppd w=1u l=9u
 xrup5 ru4 vcmr vss rppd w=1u l=9u
-xnvr vcmr vcmr svr vss sg13_lv_nmos w=20u l=1u ng=4
+xnvr vcmr vcmr svr vss sg13_lv_nmos w=20u l=1u ng=2
 xrtr1 svr rtr1 vss rppd w=1u l=9u
 xrtr2 rtr1 rtr2 vss rppd w=1u l=9u
 xrtr3 rtr2 rtr3 vss rppd w=1u l=9u
