@@ -122,11 +122,16 @@ def operating_point(name, content, commands=(), minutes=20):
 
 
 def warm(content, nodes):
-    """The deck with nodesets ahead of its .end, so that each operating point starts near its answer."""
+    """The deck with nodesets ahead of its .end, so that each operating point starts near its answer.
+
+    KLU cannot place a nodeset on a node that has no entry of its own in the
+    matrix (the logic's bridge outputs), and then aborts every analysis, so a
+    warm deck goes back to Sparse.
+    """
     head, end, tail = content.rpartition("\n.end\n")
     if not end or tail.strip():
         raise BenchError("deck does not close with .end")
-    return f"{head}\n{nodes}{end}"
+    return f"{head}\n{nodes}\n.option sparse{end}"
 
 
 def measures(log, names):

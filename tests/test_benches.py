@@ -95,7 +95,7 @@ def test_malformed_or_empty_node_voltages_fail():
 
 def test_nodesets_go_ahead_of_the_end():
     deck = "* title\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
-    assert spicerun.warm(deck, ".nodeset v(a)=0.5") == "* title\nr1 a 0 1k\n.control\nop\n.endc\n.nodeset v(a)=0.5\n.end\n"
+    assert spicerun.warm(deck, ".nodeset v(a)=0.5") == "* title\nr1 a 0 1k\n.control\nop\n.endc\n.nodeset v(a)=0.5\n.option sparse\n.end\n"
     with pytest.raises(spicerun.BenchError):
         spicerun.warm("* title\nr1 a 0 1k\n", ".nodeset v(a)=0.5")
 
