@@ -921,7 +921,7 @@ TRACK = 1.0                      # channel pitch, 0.5 um Metal2 tracks
 CHANNEL_ORDER = [                # bottom to top; a column shared by two nets sets their order
     "vcp", "vbp", "vbs", "ibias", "vcmb", "vbpr", "vbsr", "vcn", "rep_inn",
     "vbp4", "vbs4", "vbn4", "vcm4", "vbp3", "vbs3", "vbn3", "vbp2", "vbn2", "vcm2", "vcm3",
-    "vbp1", "vbs1", "vbn1", "vcm1", "nsum", "n4", "vbnr", "n3", "n2", "n1", "vbs2",
+    "vbp1", "vbs1", "vbn1", "vcm1", "shield", "nsum", "shield", "n4", "vbnr", "n3", "shield", "n2", "shield", "n1", "vbs2",
 ]
 ROW_X = 104.6
 
@@ -970,7 +970,7 @@ def pin_of(ports, net, index=0):
 def draw_core(layout):
     core = Block(layout, "cdcta_core")
     wires = Wiring(core)
-    tracks = {net: 1.0 + TRACK * k for k, net in enumerate(CHANNEL_ORDER)}
+    tracks = {net: 1.0 + TRACK * k for k, net in enumerate(CHANNEL_ORDER) if net != "shield"}
     top_of_channel = 1.0 + TRACK * len(CHANNEL_ORDER)
     row_y = top_of_channel + 0.5
 
@@ -1067,6 +1067,15 @@ def draw_core(layout):
     # tracks
     for net, xs in reach.items():
         wires.horizontal(net, "Metal2", tracks[net], min(xs), max(xs))
+
+    # vss between the filter nodes' tracks, which would couple by some 40 fF
+    # over the channel's length; tied to the lines' vss strap at the left end
+    for k, net in enumerate(CHANNEL_ORDER):
+        if net == "shield":
+            y = 1.0 + TRACK * k
+            right = max(max(reach[CHANNEL_ORDER[k - 1]]), max(reach[CHANNEL_ORDER[k + 1]]))
+            wires.horizontal("vss", "Metal2", y, 1.5, right)
+            wires.via("vss", 1.5, y, "Metal2", "Metal4")
 
     # VDD: a bus along the lines' top rail to gm_bias, and line_caps' stub
     bias_rail = [box for layer, box in bias_ports["vdd"] if layer == "Metal2"][0]
