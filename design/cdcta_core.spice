@@ -22,7 +22,8 @@ xc3a n3 vss mim_x32
 xc3b n3 vss mim_x32
 xc3c n3 vss mim_x16
 xc3d n3 vss mim_x8
-xc3e n3 vss mim_x4
+xc3e n3 vss mim_x2
+xc3f n3 vss mim_x1
 xc4a n4 vss mim_x32
 xc4b n4 vss mim_x32
 xc4c n4 vss mim_x16
@@ -62,7 +63,7 @@ xdvr rep_inn vss mim_x16
 xmvr vss rep_inn vss vss sg13_lv_nmos w=200u l=4u ng=4
 
 * SHARED LINE DECOUPLING
-xdvbp vdd vbp mim_x2               ; small, so the replica loop settles within a trial
+xdvbp vbp vdd mim_x2               ; small, so the replica loop settles within a trial
 xdvbn ibias vss mim_x4
 xdvcp vdd vcp mim_x8               ; cascode gates held to their own rails
 xmvcp vdd vcp vdd vdd sg13_lv_pmos w=200u l=4u ng=4   ; 9 pF, the units pump vcp through the cascodes' Cgs

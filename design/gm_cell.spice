@@ -16,7 +16,7 @@ xcbn vbnk vss mim_x4
 xrbs vbs vbsk vss rppd w=0.5u l=36u
 xcbs vbsk vss mim_x8
 xrbp vbp vbpk vss rppd w=0.5u l=36u
-xcbp vdd vbpk mim_x8
+xcbp vbpk vdd mim_x8                 ; bottom plate on vdd, so its own load goes to the rail it decouples to
 .ends gm_lines
 
 * The second device's Cgs carries the source nodes' common-mode current into

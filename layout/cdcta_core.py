@@ -513,8 +513,8 @@ def line_groups():
     """Plates of the bias and vcm lines and of the shared decoupling: (top, bottom, plates)."""
     groups = [(f"vcm{k}", "vss", 16) for k in "1234b"] + [("rep_inn", "vss", 16)]
     groups += [(f"vbs{k}", "vss", 8) for k in "1234r"] + [("vcn", "vss", 8)]
-    groups += [(f"vbn{k}", "vss", 4) for k in "1234r"] + [("ibias", "vss", 4), ("vdd", "vbp", 2)]
-    groups += [("vdd", f"vbp{k}", 8) for k in "1234r"] + [("vdd", "vcp", 8)]
+    groups += [(f"vbn{k}", "vss", 4) for k in "1234r"] + [("ibias", "vss", 4), ("vbp", "vdd", 2)]
+    groups += [(f"vbp{k}", "vdd", 8) for k in "1234r"] + [("vdd", "vcp", 8)]
     return groups
 
 
@@ -550,7 +550,7 @@ def draw_line_caps(layout, top=False):
             islands.append(pya.DBox(x - 0.6, y1 - 0.6, x + UNIT + 0.6, y2 + 11.2))
             bus = slots[column, bottom_net]
             block.via(bus, y2 + UNIT / 2, "Metal3", "Metal5")
-            lowest[column, bottom_net] = y2 + UNIT / 2
+            lowest[column, bottom_net] = min(lowest.get((column, bottom_net), y2 + UNIT / 2), y2 + UNIT / 2)
 
     # vss sheet and the islands of other bottom plates
     island = box_region(islands)
@@ -919,11 +919,13 @@ def draw_lines(layout, top=False):
 # CORE
 TRACK = 1.0                      # channel pitch, 0.5 um Metal2 tracks
 CHANNEL_ORDER = [                # bottom to top; a column shared by two nets sets their order
-    "vcp", "vbp", "vbs", "ibias", "vcmb", "vbpr", "vbsr", "vcn", "rep_inn",
-    "vbp4", "vbs4", "vbn4", "vcm4", "vbp3", "vbs3", "vbn3", "vbp2", "vbn2", "vcm2", "vcm3",
-    "vbp1", "vbs1", "vbn1", "vcm1", "shield", "nsum", "shield", "n4", "vbnr", "n3", "shield", "n2", "shield", "n1", "vbs2",
+    "vcp", "vbs", "ibias", "vcmb", "vbsr", "vcn", "rep_inn", "vbs4", "vbn4", "vcm4", "vbs3", "vbn3",
+    "vbn2", "vcm2", "vcm3", "vbn1", "vcm1",
+    "vdd", "vbp", "vdd", "vbpr", "vdd", "vbp4", "vdd", "vbp3", "vdd", "vbp2", "vdd", "vbp1", "vdd",
+    "vbs1", "vss", "nsum", "vss", "n4", "vbnr", "n3", "vss", "n2", "vss", "n1", "vbs2",
 ]
 ROW_X = 104.6
+SHIELDS = {"vss": 1.5, "vdd": 0.5}  # channel shields and the x of the strap that ties each
 
 
 class Wiring:
@@ -970,7 +972,7 @@ def pin_of(ports, net, index=0):
 def draw_core(layout):
     core = Block(layout, "cdcta_core")
     wires = Wiring(core)
-    tracks = {net: 1.0 + TRACK * k for k, net in enumerate(CHANNEL_ORDER) if net != "shield"}
+    tracks = {net: 1.0 + TRACK * k for k, net in enumerate(CHANNEL_ORDER) if net not in SHIELDS}
     top_of_channel = 1.0 + TRACK * len(CHANNEL_ORDER)
     row_y = top_of_channel + 0.5
 
@@ -1068,14 +1070,20 @@ def draw_core(layout):
     for net, xs in reach.items():
         wires.horizontal(net, "Metal2", tracks[net], min(xs), max(xs))
 
-    # vss between the filter nodes' tracks, which would couple by some 40 fF
-    # over the channel's length; tied to the lines' vss strap at the left end
+    # Shields: vss between the filter nodes' tracks, which coupled by some 40 fF
+    # over the channel's length, and vdd around the PMOS source lines, whose
+    # load to anything but vdd lets the supply into the sources' Vgs at 1 MHz.
+    shield_top = {}
     for k, net in enumerate(CHANNEL_ORDER):
-        if net == "shield":
+        if net in SHIELDS:
             y = 1.0 + TRACK * k
-            right = max(max(reach[CHANNEL_ORDER[k - 1]]), max(reach[CHANNEL_ORDER[k + 1]]))
-            wires.horizontal("vss", "Metal2", y, 1.5, right)
-            wires.via("vss", 1.5, y, "Metal2", "Metal4")
+            neighbours = [n for n in CHANNEL_ORDER[k - 1:k + 2:2] if n in reach]
+            right = max(max(reach[n]) for n in neighbours)
+            wires.horizontal(net, "Metal2", y, SHIELDS[net], right)
+            wires.via(net, SHIELDS[net], y, "Metal2", "Metal4" if net == "vss" else "Metal3")
+            shield_top[net] = max(shield_top.get(net, y), y)
+    wires.vertical("vdd", "Metal3", SHIELDS["vdd"], -1.0, shield_top["vdd"])
+    wires.via("vdd", SHIELDS["vdd"], -1.0, "Metal2", "Metal3")
 
     # VDD: a bus along the lines' top rail to gm_bias, and line_caps' stub
     bias_rail = [box for layer, box in bias_ports["vdd"] if layer == "Metal2"][0]
