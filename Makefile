@@ -2,7 +2,7 @@ ROOT := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: rtl layout layout-png calibrate capacitors test signoff
+.PHONY: rtl layout extracted layout-png calibrate capacitors test signoff
 
 rtl:
 	bash scripts/build_rtl.sh
@@ -10,7 +10,11 @@ rtl:
 layout:
 	$(PYTHON_EXE) layout/cdcta_core.py build/gds/cdcta_core.gds
 
-calibrate: rtl layout
+extracted: layout
+	signoff extract signoff/cdcta_core.toml cdcta_core
+	python3 scripts/merge_fingers.py build/extracted/cdcta_core.spice build/extracted/cdcta_core_merged.spice
+
+calibrate: rtl extracted
 	signoff sim signoff/causal_trim.toml calibrate --corner tt
 
 capacitors:
@@ -22,7 +26,7 @@ test: rtl
 	bash tests/logic/run.sh
 	python3 -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extracted
 	signoff run signoff/cdcta_core.toml
 	signoff run signoff/causal_trim.toml
 	cat signoff/pending

@@ -14,6 +14,7 @@ xgmr rep_inp rep_inn rep_out vbnr vbsr vbpr vcp vcn vdd vss gm_unit_pos
 
 * INTEGRATING CAPACITORS, node parasitics included in the counts
 xc1a n1 vss mim_x16
+xc1b n1 vss mim_x1
 xc2a n2 vss mim_x32
 xc2b n2 vss mim_x16
 xc2c n2 vss mim_x8
@@ -28,7 +29,6 @@ xc4a n4 vss mim_x32
 xc4b n4 vss mim_x32
 xc4c n4 vss mim_x16
 xc4d n4 vss mim_x8
-xc4e n4 vss mim_x1
 xcra cr vss mim_x16
 xcrb cr vss mim_x8
 xcrc cr vss mim_x4
