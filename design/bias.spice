@@ -34,7 +34,7 @@ xpd pm pm vdd vdd sg13_lv_pmos w=8u l=2u               ; no cascode, the step an
 * alone carries the 50 uA that sets vcm.
 xpv pv pm vdd vdd sg13_lv_pmos w=40u l=2u ng=5         ; 50 uA
 xpvc vcm vpc pv vdd sg13_lv_pmos w=80u l=1u ng=10
-xnv vcm vcm sv vss sg13_lv_nmos w=40u l=1u ng=4       ; pair device at the pair's current density
+xnv vcm vcm sv vss sg13_lv_nmos w=40u l=1u ng=8       ; pair device at the pair's current density
 xrt1 sv rt1 vss rppd w=1u l=4.5u                        ; tail headroom, about 0.18 V
 xrt2 rt1 rt2 vss rppd w=1u l=4.5u
 xrt3 rt2 rt3 vss rppd w=1u l=4.5u
@@ -51,7 +51,7 @@ xrup2 ru1 ru2 vss rppd w=1u l=9u
 xrup3 ru2 ru3 vss rppd w=1u l=9u
 xrup4 ru3 ru4 vss rppd w=1u l=9u
 xrup5 ru4 vcmr vss rppd w=1u l=9u
-xnvr vcmr vcmr svr vss sg13_lv_nmos w=20u l=1u ng=2
+xnvr vcmr vcmr svr vss sg13_lv_nmos w=20u l=1u ng=4
 xrtr1 svr rtr1 vss rppd w=1u l=9u
 xrtr2 rtr1 rtr2 vss rppd w=1u l=9u
 xrtr3 rtr2 rtr3 vss rppd w=1u l=9u

@@ -5,11 +5,11 @@ xdn vbn vbn vss vss sg13_lv_nmos w=12u l=1u ng=2  ; half a tail, so tails run at
 * HALF-UNIT REPLICA SETS THE FOLDED SOURCES
 * Its output is tied to the PMOS source gate, so the source current settles at
 * exactly tail plus sink under the unit's own drain voltages.
-xrm rd vcm rs vss sg13_lv_nmos w=20u l=1u ng=2      ; quarter of a pair device
+xrm rd vcm rs vss sg13_lv_nmos w=20u l=1u ng=4      ; quarter of a pair device
 xrt rs vbn vss vss sg13_lv_nmos w=6u l=1u           ; quarter tail
-xrp rd vbp vdd vdd sg13_lv_pmos w=12u l=0.5u   ; quarter folded source
+xrp rd vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2   ; quarter folded source
 xrc vbp vcp rd vdd sg13_lv_pmos w=7.5u l=0.35u
-xrnc vbp vcn rx vss sg13_lv_nmos w=32u l=0.5u ng=4
+xrnc vbp vcn rx vss sg13_lv_nmos w=32u l=0.5u ng=8
 xrns rx vbs vss vss sg13_lv_nmos w=5u l=2u          ; quarter sink
 
 * PMOS CASCODE LINE

@@ -109,7 +109,7 @@ def new_layout():
 
 # TRANSCONDUCTOR UNITS
 GM_WIDTH = 43.0
-GM_HEIGHT = 56.2
+GM_HEIGHT = 45.8
 
 
 def device_row(block, kind, x, y, w, l, ng, pattern, pitch, gate, skip=""):
@@ -177,93 +177,83 @@ def draw_gm_unit(layout, positive, top=False):
     block = Block(layout, "gm_unit_pos" if positive else "gm_unit")
     width = GM_WIDTH
     skip = "A" if positive else ""  # gm_unit_pos has no xnca/xnsa; their places stay empty
-    pair_y = (3.2, 15.6)
-    cascode_y = 28.9
-    cascode_top = cascode_y + 8.0
-    pmos_y = cascode_top + 4.1
 
     # RAILS
     vss_low = supply_rail(block, "vss", "ptap1", 0.5, 2.0, width)
-    vss_high = supply_rail(block, "vss", "ptap1", 26.6, 28.1, width)
-    vdd = supply_rail(block, "vdd", "ntap1", pmos_y + 12.7, pmos_y + 14.7, width)
-    vcn = block.box("Metal2", 0, cascode_top + 0.1, width, cascode_top + 0.7)
-    vcp = block.box("Metal2", 0, cascode_top + 1.5, width, cascode_top + 2.3)
+    vss_high = supply_rail(block, "vss", "ptap1", 24.2, 25.7, width)
+    vdd = supply_rail(block, "vdd", "ntap1", 43.3, 45.3, width)
+    vcn = block.box("Metal2", 0, 30.6, width, 31.2)
+    vcp = block.box("Metal2", 0, 32.0, width, 32.8)
     block.pin("vcn", "Metal2", vcn)
     block.pin("vcp", "Metal2", vcp)
-    block.box("NWell", 0, cascode_top + 3.0, width, GM_HEIGHT)
+    block.box("NWell", 0, 33.5, width, GM_HEIGHT)
     riser(block, 0.6, vss_low.bottom, vss_high.top)
     drop(block, 0.6, vss_low.center().y)
     drop(block, 0.6, vss_high.center().y)
 
     # INPUT PAIR
-    # A checkerboard of ng=2 cells over two rows puts both centroids on the pair's axis,
-    # and each device has one cell at an edge of each row.
+    # A checkerboard of ng=2 cells over two rows puts both centroids on the unit's axis.
     pair_gates = {"A": "top", "B": "bottom"}
     pair = []
-    for y, pattern in zip(pair_y, ("ABAB", "BABA")):
-        row = device_row(block, "nmos", 1.0, y, 20, 1, 2, pattern, 3.66, pair_gates)
+    for y, pattern in ((3.2, "ABABABAB"), (10.6, "BABABABA")):
+        row = device_row(block, "nmos", 1.0, y, 10, 1, 2, pattern, 3.66, pair_gates)
         pair.append(row)
-        bus(block, y + 0.55, 1.0, 16.75, columns_of(row, "A", False))  # sa
-        bus(block, y + 1.65, 1.0, 17.95, columns_of(row, "B", False))  # sb
-        bus(block, y + 3.25, 1.0, 15.04, columns_of(row, "A", True))   # da
-        bus(block, y + 4.35, 1.0, 15.04, columns_of(row, "B", True))   # db
+        bus(block, y + 0.55, 1.0, 29.68, columns_of(row, "A", False))  # sa
+        bus(block, y + 1.65, 1.0, 29.68, columns_of(row, "B", False))  # sb
+        bus(block, y + 3.25, 1.0, 29.68, columns_of(row, "A", True))   # da
+        bus(block, y + 4.35, 1.0, 29.68, columns_of(row, "B", True))   # db
         gate_drop(block, 5.5, gate_line(block, row, "A"))
         gate_drop(block, 7.0, gate_line(block, row, "B"))
     inp = riser(block, 5.5, 0, pair[1][1][1]["gate"].center().y)
     inn = riser(block, 7.0, 0, pair[1][0][1]["gate"].center().y)
 
     # TAILS AND DEGENERATION
-    # The tails sit beside the pair's upper row and share its source buses. Their gate
-    # strap lies in the gap between the pair's rows, where vbn comes over on Metal2.
-    sa_y, sb_y = pair_y[1] + 0.55, pair_y[1] + 1.65
-    tails = device_row(block, "nmos", 19.6, 14.78, 12, 1, 2, "ABBA", 3.66, "bottom")
-    bus(block, sa_y, 16.75, 33.64, columns_of(tails, "A", True))  # sa
-    bus(block, sb_y, 17.95, 33.64, columns_of(tails, "B", True))  # sb
+    tails = device_row(block, "nmos", 1.0, 17.6, 12, 1, 2, "ABBA", 3.66, "bottom")
+    bus(block, 18.45, 1.0, 17.3, columns_of(tails, "A", True))  # sa
+    bus(block, 19.65, 1.0, 17.95, columns_of(tails, "B", True))  # sb
     for tag in "AB":
         for column in columns_of(tails, tag, False):
             block.box("Metal1", column.left, column.top, column.right, vss_high.bottom + 0.2)
     vbn_y = gate_line(block, tails)
-    block.via(20.5, vbn_y, "Metal1", "Metal2", 2, 1)
-    block.box("Metal2", 2.15, vbn_y - 0.2, 20.85, vbn_y + 0.2)
-    drop(block, 2.5, vbn_y)
+    gate_drop(block, 2.5, vbn_y)
     vbn = riser(block, 2.5, 0, vbn_y)
-    cell, trans = block.pcell("rppd", 16.0, sa_y + 0.28, w="2u", l="3u")  # lower head on the sa bus
-    head = block.shapes_of(cell, trans, "Metal1")[-1].center().y
-    block.via(17.0, sa_y, "Metal1", "Metal2", 2, 1)
-    gate_drop(block, 17.6, head)
-    riser(block, 16.4, pair_y[0] + 0.55, sa_y)
-    riser(block, 17.6, pair_y[0] + 1.65, head)
-    for y in pair_y:
+    block.pcell("rppd", 16.0, 18.665, w="2u", l="3u")  # heads centred on the sa bus and at 21.88
+    block.via(17.0, 18.45, "Metal1", "Metal2", 2, 1)
+    gate_drop(block, 17.6, 21.88)
+    riser(block, 16.4, 3.2 + 0.55, 18.45)
+    riser(block, 17.6, 3.2 + 1.65, 21.88)
+    for row in pair:
+        y = row[0][1]["active"].bottom
         drop(block, 16.4, y + 0.55)
         drop(block, 17.6, y + 1.65)
+    drop(block, 16.4, 18.45)
+    drop(block, 17.6, 19.65)
 
     # SINKS
-    sinks = device_row(block, "nmos", 19.6, 3.2, 10, 2, 2, "ABBA", 5.66, "top", skip)
-    xa_y, xb_y = 3.2 + 0.85, 3.2 + 2.05
+    sinks = device_row(block, "nmos", 19.6, 17.6, 10, 2, 2, "ABBA", 5.66, "bottom", skip)
     if not positive:
-        bus(block, xa_y, 19.6, 41.64, columns_of(sinks, "A", True))  # xa
-    bus(block, xb_y, 19.6, 41.64, columns_of(sinks, "B", True))  # xb
+        bus(block, 18.45, 19.6, 41.64, columns_of(sinks, "A", True))  # xa
+    bus(block, 19.65, 19.6, 41.64, columns_of(sinks, "B", True))  # xb
     for tag in "AB":
         for column in columns_of(sinks, tag, False):
-            block.box("Metal1", column.left, column.bottom, column.right, vss_low.top - 0.2)
+            block.box("Metal1", column.left, column.top, column.right, vss_high.bottom + 0.2)
     vbs_y = gate_line(block, sinks)
     gate_drop(block, 33.0, vbs_y)
     vbs = riser(block, 33.0, 0, vbs_y)
 
     # NMOS CASCODES
-    cascodes = device_row(block, "nmos", 17.5, cascode_y, 64, 0.5, 8, "AB", 10.8, "top", skip)
-    source_y, drain_y = cascode_y + 0.55, cascode_y + 3.25
+    cascodes = device_row(block, "nmos", 12.6, 26.5, 64, 0.5, 16, "AB", 15.38, "top", skip)
     if not positive:
-        bus(block, source_y, 17.5, 24.85, columns_of(cascodes, "A", False))  # xa
-        bus(block, drain_y, 17.5, 24.84, columns_of(cascodes, "A", True))    # outa
-        riser(block, 24.5, xa_y, source_y)
-        drop(block, 24.5, xa_y)
-        drop(block, 24.5, source_y)
-    bus(block, source_y, 28.3, 40.35, columns_of(cascodes, "B", False))  # xb
-    bus(block, drain_y, 28.3, 35.64, columns_of(cascodes, "B", True))    # outb
-    riser(block, 40.0, xb_y, source_y)
-    drop(block, 40.0, xb_y)
-    drop(block, 40.0, source_y)
+        bus(block, 27.05, 12.6, 26.98, columns_of(cascodes, "A", False))  # xa
+        bus(block, 29.75, 12.6, 26.98, columns_of(cascodes, "A", True))         # outa
+        riser(block, 24.5, 18.45, 27.05)
+        drop(block, 24.5, 18.45)
+        drop(block, 24.5, 27.05)
+    bus(block, 27.05, 27.98, 42.36, columns_of(cascodes, "B", False))  # xb
+    bus(block, 29.75, 27.98, 42.36, columns_of(cascodes, "B", True))   # outb
+    riser(block, 40.0, 19.65, 27.05)
+    drop(block, 40.0, 19.65)
+    drop(block, 40.0, 27.05)
     vcn_line = [device["gate"] for _, device in cascodes]
     block.box("Metal1", vcn_line[0].left, vcn_line[0].bottom, vcn_line[-1].right, vcn_line[0].top)
     x = vcn_line[0].left + 1.0
@@ -272,9 +262,9 @@ def draw_gm_unit(layout, positive, top=False):
         x += 3.0
 
     # FOLDED SOURCES
-    sources = device_row(block, "pmos", 1.0, pmos_y, 24, 0.5, 2, "ABBA", 2.66, "bottom")
-    bus(block, pmos_y + 0.85, 1.0, 11.04, columns_of(sources, "A", True))  # da
-    bus(block, pmos_y + 2.05, 1.0, 11.04, columns_of(sources, "B", True))  # db
+    sources = device_row(block, "pmos", 1.0, 34.6, 24, 0.5, 4, "ABBA", 4.42, "bottom")
+    bus(block, 35.45, 1.0, 18.08, columns_of(sources, "A", True))  # da
+    bus(block, 36.65, 1.0, 18.08, columns_of(sources, "B", True))  # db
     for tag in "AB":
         for column in columns_of(sources, tag, False):
             block.box("Metal1", column.left, column.top, column.right, vdd.bottom + 0.2)
@@ -283,39 +273,40 @@ def draw_gm_unit(layout, positive, top=False):
     vbp = riser(block, 4.0, 0, vbp_y)
 
     # PMOS CASCODES
-    folded = device_row(block, "pmos", 20.0, pmos_y, 32, 0.35, 4, "AB", 3.82, "bottom")
-    bus(block, pmos_y + 3.05, 8.15, 23.22, columns_of(folded, "A", False))   # da
-    bus(block, pmos_y + 4.25, 9.65, 27.04, columns_of(folded, "B", False))   # db
-    bus(block, pmos_y + 5.45, 20.0, 23.22, columns_of(folded, "A", True))    # outa
-    bus(block, pmos_y + 6.65, 23.82, 29.15, columns_of(folded, "B", True))   # outb
+    folded = device_row(block, "pmos", 20.0, 34.6, 32, 0.35, 4, "AB", 3.82, "bottom")
+    bus(block, 37.65, 8.15, 23.22, columns_of(folded, "A", False))   # da
+    bus(block, 38.85, 9.65, 27.04, columns_of(folded, "B", False))   # db
+    bus(block, 40.05, 20.0, 23.22, columns_of(folded, "A", True))    # outa
+    bus(block, 41.25, 23.82, 29.15, columns_of(folded, "B", True))   # outb
     for _, device in folded:
         strap = device["gate"]
         xc = strap.center().x
         block.box("Metal1", xc - 0.4, vcp.center().y - 0.2, xc + 0.4, strap.top)
         block.via(xc, vcp.center().y, "Metal1", "Metal2", 2, 1)
-    block.box("pSD", 0.82, pmos_y - 0.3, 11.22, pmos_y + 12.3)
-    block.box("pSD", 19.82, pmos_y - 0.3, 27.22, pmos_y + 8.3)
+    block.box("pSD", 0.82, 34.3, 18.26, 40.9)
+    block.box("pSD", 19.82, 34.3, 27.22, 42.9)
 
     # DRAINS OF THE PAIR
-    riser(block, 8.5, pair_y[0] + 3.25, pmos_y + 3.05)
-    riser(block, 10.0, pair_y[0] + 4.35, pmos_y + 4.25)
-    for y in pair_y:
+    riser(block, 8.5, 3.2 + 3.25, 37.65)
+    riser(block, 10.0, 3.2 + 4.35, 38.85)
+    for row in pair:
+        y = row[0][1]["active"].bottom
         drop(block, 8.5, y + 3.25)
         drop(block, 10.0, y + 4.35)
-    for x, dy in ((8.5, 0.85), (8.5, 3.05), (10.0, 2.05), (10.0, 4.25)):
-        drop(block, x, pmos_y + dy)
+    for x, y in ((8.5, 35.45), (8.5, 37.65), (10.0, 36.65), (10.0, 38.85)):
+        drop(block, x, y)
 
     # OUTPUTS
     if positive:
-        riser(block, 21.5, vss_high.center().y, pmos_y + 5.45)  # xmca's drain on vss
+        riser(block, 21.5, vss_high.center().y, 40.05)  # xmca's drain on vss
         drop(block, 21.5, vss_high.center().y)
     else:
-        outa = riser(block, 21.5, 0, pmos_y + 5.45)
-        drop(block, 21.5, drain_y)
-    drop(block, 21.5, pmos_y + 5.45)
-    outb = riser(block, 28.8, 0, pmos_y + 6.65)
-    drop(block, 28.8, drain_y)
-    drop(block, 28.8, pmos_y + 6.65)
+        outa = riser(block, 21.5, 0, 40.05)
+        drop(block, 21.5, 29.75)
+    drop(block, 21.5, 40.05)
+    outb = riser(block, 28.8, 0, 41.25)
+    drop(block, 28.8, 29.75)
+    drop(block, 28.8, 41.25)
 
     # PORTS
     stubs = {"inp": inp, "inn": inn, "vbn": vbn, "vbs": vbs, "vbp": vbp}
@@ -798,7 +789,7 @@ def draw_cdu(layout, top=False):
 
 def draw_gm_bias(layout, top=False):
     pmos = [
-        ("vbp", [("xrp", 12, 0.5, 1, "rd", "vdd")]),
+        ("vbp", [("xrp", 12, 0.5, 2, "rd", "vdd")]),
         ("vcp", [
             ("xrc", 7.5, 0.35, 1, "vbp", "rd"),
             ("xgp2", 8, 0.35, 1, "vcp", "yp"),
@@ -815,14 +806,14 @@ def draw_gm_bias(layout, top=False):
             ("xrt", 6, 1, 1, "rs", "vss"),
             ("xgpt", 6, 1, 1, "yp", "vss"),
         ]),
-        ("vcm", [("xrm", 20, 1, 2, "rd", "rs")]),
+        ("vcm", [("xrm", 20, 1, 4, "rd", "rs")]),
         ("vbs", [
             ("xrns", 5, 2, 1, "rx", "vss"),
             ("xgps", 5, 2, 1, "vcp", "vss"),
             ("xfn", 5, 2, 1, "vf", "vss"),
         ]),
         ("vcn", [
-            ("xrnc", 32, 0.5, 4, "vbp", "rx"),
+            ("xrnc", 32, 0.5, 8, "vbp", "rx"),
             ("xgn2", 8, 0.5, 2, "vcn", "yn"),
             ("xgn1", 1.9, 2, 1, "yn", "vss"),
         ]),
