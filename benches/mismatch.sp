@@ -71,7 +71,7 @@ let search_bits = 0
 * in steps that double from 2, then halves the bracket. Over 30 samples this
 * takes about half the logic's nine trials, and a start 30 codes off still
 * takes about nine. Code 0 is never tried, as in the logic.
-let start = 140
+let start = 160
 let low_code = 0
 let high_code = 512
 let widen = 2

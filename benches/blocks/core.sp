@@ -3,6 +3,7 @@
 .include design/mim_array.spice
 .include design/cdcta_core.spice
 .include design/bias.spice
+.include design/replica_ref.spice
 .include design/tune_dac.spice
 
 vsup vdd 0 dc {vdd}
