@@ -208,3 +208,34 @@ The corners landing met every binding row at the three corners, but by plate cou
    * - 37: the replica's 44 mV input reversal kicked its own vcm line, so 0.30 % of the step was left when the CT window opened
      - the replica unit's line keeps the filter lines' capacitors with a quarter of their resistor; the bench samples the input before the window's edge and prints the edge beside it
      - row input_settling on the replica bench
+
+Review of the drawn core
+------------------------
+
+The drawn core was checked by its own configuration (DRC, LVS, extraction and the core bench) and by the whole-circuit benches on its extraction. Figures are from development runs at tt unless the row says otherwise, with the commands in the notes named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - 38: the drawn wiring is 5 to 13 % of each node's plates, against estimates of 15 to 40 fF
+     - terms measured on the extraction and the plate rule applied to them (17, 58, 91 and 88 plates)
+     - rows cutoff, tau_node1 to tau_node4 on the extracted core; wiring rows of the core's configuration (note on what extraction moved)
+   * - 39: the tracks of n1 and n2 coupled by 37 fF along the channel
+     - vss shields between the filter nodes' tracks
+     - wiring rows of the core's configuration; the extraction bench prints each node's total
+   * - 40: load on the PMOS source lines let the supply into the folded sources (ripple 25.0 dB, 51.9 uS)
+     - the lines' plates with their bottom plate on vdd, and vdd shields around their tracks (32.0 dB, 24.3 uS)
+     - rows ripple and supply_transfer on the extracted core (note on the supply path through the source lines)
+   * - 41: one device a finger made the whole-circuit benches 3.1 times slower, and wider fingers cost the cascodes their headroom at ff_hot
+     - the extracted netlist with each device's fingers merged, and the tuned finger counts kept
+     - the CPU time of the whole run in the closing note; row headroom
+   * - 42: KLU stalled the extracted core's supply ramp and aborts on nodesets
+     - Sparse in every deck
+     - every bench of the sign-off run
+   * - 43: a via left out in the core's routing
+     - none needed; LVS of the core's configuration finds the split net
+     - the planted layout fault core_n1_via_missing
+

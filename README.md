@@ -27,47 +27,48 @@ The search starts once rst_n is high and the internal bias-good signal has risen
 
 ## Results
 
-Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit b9d26f4 (SIGNOFF OPEN, 14.2 minutes on 8 cores, 73 CPU-minutes of user time). Every figure is from the schematic, because no layout exists yet. The calibrate bench settles at codes 146, 175 and 132 at tt, ss_cold and ff_hot.
+Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit d45bb87 (SIGNOFF FAIL on one row, tau_node4 at ff_hot, which is now listed; 23.8 minutes on 8 cores, 118 CPU-minutes of user time). The CDCTA core in every whole-circuit figure is the drawn core's extraction (Magic, capacitance only, fingers merged), and the blocks around it (bias, tune_dac, replica_sw, strongarm, bias_good and the kit buffers) are their schematics, as are the block benches of gm_unit and cdu. The tool marks every such mixed figure as schematic in values.csv. The calibrate bench settles at codes 163, 194 and 150 at tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | settle | at most 150 cycles | 134 | 137 | 134 | calibrate |
-| cutoff, function_tt | 9.5 to 10.5 MHz | 9.88 | 9.78 | 10.13 | calibrate |
-| cutoff_uncalibrated (code 256) | reported | 12.1 MHz | 11.1 MHz | 12.9 MHz | calibrate |
-| passband | -1 to 1 dB | -0.82 | -0.93 | -0.53 | calibrate |
-| stopband | at least 38 dB | 46.6 | 47.0 | 44.0 | calibrate |
-| power | at most 3.6 mW | 3.03 | | | calibrate |
-| function | -1 to 1 dB | -0.83 | -0.95 | -0.47 | thd |
-| thd | at most -35 dBc | -43.5 | -42.2 | -41.6 | thd |
-| ripple | at least 30 dB | 39.9 | 34.6 | 44.7 | ripple |
-| stability | at most 15 % | 11.1 | 10.9 | 10.8 | step |
-| tune_down | at least 35 % | 50.0 | | | dac |
-| tune_up | at least 35 % | 41.0 | | | dac |
+| cutoff, function_tt | 9.5 to 10.5 MHz | 9.96 | 9.85 | 10.24 | calibrate |
+| cutoff_uncalibrated (code 256) | reported | 11.7 MHz | 10.8 MHz | 12.5 MHz | calibrate |
+| passband | -1 to 1 dB | -0.83 | -0.94 | -0.55 | calibrate |
+| stopband | at least 38 dB | 48.1 | 48.4 | 45.3 | calibrate |
+| power | at most 3.6 mW | 3.12 | | | calibrate |
+| function | -1 to 1 dB | -0.84 | -0.96 | -0.49 | thd |
+| thd | at most -35 dBc | -44.8 | -43.4 | -42.5 | thd |
+| ripple | at least 30 dB | 32.0 | 33.6 | 31.6 | ripple |
+| stability | at most 15 % | 10.8 | 10.6 | 10.5 | step |
+| tune_down | at least 35 % | 51.5 | | | dac |
+| tune_up | at least 35 % | 36.8 | | | dac |
 | tune_step | at most 1.5 % | 1.05 | 1.06 | 1.03 | dac |
-| tau_match | at most 1.2 % sigma | 0.90 (30 samples) | | | mismatch |
+| tau_match | at most 1.2 % sigma | 0.88 (30 samples) | | | mismatch |
+| area | reported | 219,147 um2 (557 x 393 um) | | | core layout |
 
 The project's own rows from the design reviews, same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| replica_vs_gm12, replica_vs_gm34 (against the designed term) | -0.5 to 0.5 % | 0.00, 0.00 | -0.14, -0.23 | 0.07, 0.13 | calibrate |
-| tau_node1 | -4.7 to 4.7 % | -1.45 | -3.56 | 4.41 | calibrate |
-| tau_node2 | -1.7 to 1.7 % | 0.18 | 0.31 | 0.06 | calibrate |
-| tau_node3 | -0.9 to 0.9 % | 0.33 | 0.83 | -0.43 | calibrate |
-| tau_node4 | -0.9 to 0.9 % | 0.53 | 0.94, missed | -0.23 | calibrate |
-| shape_5mhz | -0.3 to 0.3 dB | -0.02 | -0.05 | 0.05 | calibrate |
-| shape_20mhz | -1 to 1 dB | -0.71 | -0.88 | 0.04 | calibrate |
-| group_delay (at the input pin) | -5 to 5 % | 12.7, missed | 13.3, missed | 11.7, missed | calibrate |
-| trial_settling | at most 0.1 mV | 0.28, missed | 0.44, missed | 0.10 | calibrate |
-| passband_hot_low_supply (ss, 1.08 V, 85 C) | -1 to 1 dB | | -1.60, missed | | calibrate |
-| hold_lead | at least 0 ns | 599 | 462 | 710 | calibrate |
+| replica_vs_gm12, replica_vs_gm34 (against the designed term) | -0.5 to 0.5 % | 0.00, 0.00 | -0.13, -0.23 | 0.06, 0.12 | calibrate |
+| tau_node1 | -4.7 to 4.7 % | 2.04 | -0.40 | 8.23, missed | calibrate |
+| tau_node2 | -1.7 to 1.7 % | 0.73 | 0.69 | 0.57 | calibrate |
+| tau_node3 | -0.9 to 0.9 % | -0.17 | 0.21 | -1.02, missed | calibrate |
+| tau_node4 | -0.9 to 0.9 % | -0.08 | 0.21 | -0.90, missed | calibrate |
+| shape_5mhz | -0.3 to 0.3 dB | -0.02 | -0.05 | 0.04 | calibrate |
+| shape_20mhz | -1 to 1 dB | -0.94 | -1.04, missed | -0.23 | calibrate |
+| group_delay (at the input pin) | -5 to 5 % | 12.9, missed | 13.4, missed | 11.9, missed | calibrate |
+| trial_settling | at most 0.1 mV | 0.37, missed | 0.55, missed | 0.12, missed | calibrate |
+| passband_hot_low_supply (ss, 1.08 V, 85 C) | -1 to 1 dB | | -2.07, missed | | calibrate |
+| hold_lead | at least 0 ns | 597 | 466 | 706 | calibrate |
 | slow_ramp_code (12 us ramp) | 0 | 0 | | | startup |
-| bias_good_margin | at least 0 mV | 68.8 | 136 | 6.8 | bias_good |
+| bias_good_margin | at least 0 mV | 68.8 | 136 | 6.9 | bias_good |
 | bias_good_rise | at most 1.05 V | 0.99 | 1.04 | 0.94 | bias_good |
 | bias_good_idle | at most 100 mV | 0.02 | 0.29 | 0.06 | bias_good |
-| reset_residual | -0.3 to 0.3 % | 0.03 | -0.11 | 0.02 | replica |
-| ct_step | -0.3 to 0.3 % | -0.05 | -0.25 | 0.24 | replica |
-| input_settling | -0.3 to 0.3 % | -0.02 | 0.02 | -0.06 | replica |
+| reset_residual | -0.3 to 0.3 % | 0.03 | -0.14 | 0.02 | replica |
+| ct_step | -0.3 to 0.3 % | -0.10 | -0.25 | 0.13 | replica |
+| input_settling | -0.3 to 0.3 % | -0.03 | 0.02 | -0.07 | replica |
 | replica_droop | -0.3 to 0.3 % | 1.40, missed | 1.64, missed | 1.31, missed | replica_droop |
 | kickback | -0.3 to 0.3 % | 0 | 0 | 0 | strongarm |
 | headroom | at least 30 mV | 44.0 | 30.5 | 30.2 | gm_unit |
@@ -80,20 +81,28 @@ The project's own rows from the design reviews, same run:
 | phase_negative | at least -0.5 deg | -0.94, missed | -0.88, missed | -1.03, missed | gm_unit |
 | copy_asymmetry | -2 to 2 % | 7.16, missed | 7.15, missed | 7.38, missed | gm_unit |
 | cdu_phase | at least -0.5 deg | -2.85, missed | -2.60, missed | -3.25, missed | cdu |
-| bias_loop_overshoot, bias_loop_startup | 10 %, 1 mV | 0.00, 0.00 | 0.00, 0.02 | 0.10, 0.00 | gm_bias_loop |
+| bias_loop_overshoot, bias_loop_startup | 10 %, 1 mV | 0.00, 0.00 | 0.00, 0.02 | 0.06, 0.00 | gm_bias_loop |
 | cdu_offset | -1 to 1 uA | 0.23 | -0.20 | 0.67 | cdu |
-| tail_settling | at most 0.5 % | 0.06 | 0.09 | 0.04 | tune_dac |
-| supply_transfer | at most 30 uS | 8.38 | 15.1 | 5.20 | supply |
-| range_low, range_high (against the calibrated target) | 0.65, 1.54 | 0.50, 1.41, missed | | | dac |
+| tail_settling | at most 0.5 % | 0.12 | 0.14 | 0.07 | tune_dac |
+| supply_transfer | at most 30 uS | 24.2 | 20.8 | 26.0 | supply |
+| range_low, range_high (against the calibrated target) | 0.65, 1.54 | 0.49, 1.37, missed | | | dac |
 | mismatch_draw | at most 1 uV | 0 in all 30 samples | | | mismatch |
 
-Power counts the analog blocks, the bias-good detector and the kit buffers. The co-simulated logic draws nothing in ngspice. The planted circuit fault (bit 7's steering gates exchanged in tune_dac) was caught by the tune_step row in the same run. The crossings were run by hand and are in doc/crossings.md. Every row that is not met, and every part not yet built, is listed in signoff/pending.
+The core's own configuration (signoff/cdcta_core.toml, kind analog) passed DRC, LVS, extraction, its rows and its planted fault when run alone (`signoff run signoff/cdcta_core.toml`, SIGNOFF PASS): node levels within 3.0 to 10.3 mV of vcm and a gain at 1 MHz of -0.37 to -0.77 dB at code 146, with the extracted core and its own bias and DAC. Its extraction bench prints each node's wiring (n1 277 fF, n2 476 fF, n3 578 fF, n4 557 fF, CR 171 fF, CT 194 fF), which the note on what extraction moved compares with the schematic's estimates.
+
+Power counts the analog blocks, the bias-good detector and the kit buffers. The co-simulated logic draws nothing in ngspice. The planted circuit fault (bit 7's steering gates exchanged in tune_dac) was caught by the tune_step row in the same run. The crossings were run by hand on the schematic and are in doc/crossings.md. Every row that is not met, and every part not yet built, is listed in signoff/pending.
+
+## Layout
+
+![cdcta_core](doc/plots/cdcta_core_layout.png)
+
+layout/cdcta_core.py draws the core from the kit's PCells: the seven transconductor units in one row with the replica unit in the middle, a Metal2 channel under them (vss shields between the filter nodes' tracks, vdd shields around the PMOS source lines), the lines' resistors and MOS capacitors above their MIM plates on the left, the capacitor array in the middle (C1 to C4, CR and CT in point-symmetric column stripes of 9 x 9 um plates with a dummy ring, CR and CT in the centre) and gm_bias over the CDU on the right. The plate counts are read from design/cdcta_core.spice. `make layout` writes build/gds/cdcta_core.gds, `make extracted` runs `signoff extract` and writes the netlist with merged fingers that the models configuration simulates, and `make layout-png` regenerates the picture above with scripts/layout_png.py. No GDS or extraction is committed.
 
 ## Set-up
 
 Two commands do all the set-up on a machine with the kit, ngspice, Icarus and `signoff`:
 
-    make calibrate     # builds the logic, runs the calibration at tt, prints the settled code, cycles and cutoff
+    make calibrate     # builds the logic and the core's extraction, runs the calibration at tt, prints the settled code, cycles and cutoff
     make test          # the logic testbenches, the time-constant tests and the bench-code tests
 
 `make capacitors` prints t1 to t4, the rebuilt denominator and the ideal capacitors, then fits the four node totals to the Butterworth magnitude with the terms measured at tt (the [terms] table of design/filter.toml: copy gains and lags, node losses, the CDU's n path, CR's load, the windows' balance and the ladder ratio) and prints each node's plates as its total less its measured parasitic capacitance. The plate counts in design/cdcta_core.spice are the ones it prints. It also prints the plates that CR and CT would need for the design G of 400 uS (30). CR and CT keep 32, which settles G near 426 uS at tt, because 30 plates cost THD at the lowest-code crossing (see the note on the top of the tuning range). The calibrate bench measures the same terms at every corner, so a new set is copied from its tt run when the circuit changes.
@@ -107,7 +116,8 @@ Two commands do all the set-up on a machine with the kit, ngspice, Icarus and `s
 | design/ | one block a file, hand-written SPICE, and the filter's design point |
 | rtl/cal_sar.sv | calibration logic |
 | benches/ | sign-off benches (calibrate with its trial and node decks, thd, ripple, step, dac, mismatch, startup) and block benches (gm_unit, gm_bias_loop, cdu, supply, tune_dac, replica, replica_droop, strongarm, bias_good) |
-| scripts/ | logic build and the time-constant script |
+| layout/cdcta_core.py | the core's layout script |
+| scripts/ | logic build, the time-constant script, the finger merge of the extracted core and the layout picture |
 | tests/ | logic testbenches, tests of the scripts and the bench code, planted faults |
-| doc/ | design review table, crossing table and design-failure notes |
+| doc/ | design review table, crossing table, design-failure notes and the layout picture (generated by make layout-png) |
 | crossings/ | the configuration with the passive crossings, run by hand with `signoff sim` and never by CI |

@@ -150,3 +150,12 @@ The whole .ci/run of commit b9d26f4 took 73 CPU-minutes of user time and 14.2 mi
 | the other block benches | 3.5 | 3.4 |
 
 Run alone at ss_cold, the dac bench takes 66 s with CR's loads hung on CR (59 s without the comparator). A process's CPU time also grows with the load on the other cores, so the same bench reads differently from run to run. The aim of 70 CPU-minutes is not met.
+
+## The extracted core
+Magic writes every finger as its own device, 838 MOS fingers for the core's 124 MOS devices. On that netlist the step bench took 386 s at tt against 124 s on the schematic (3.1 times). We tried three cuts:
+
+- Fewer, wider fingers in the units and gm_bias (591 fingers). The step bench took 234 s with KLU, but the NMOS cascodes lost their headroom at ff_hot (7.8 mV against 30), because the finger width moves the device model, and the finger counts went back.
+- KLU, which saved 19 % on the step bench. It stalled on the calibrate and ripple transients of a later extraction, whose supply ramp had not reached 300 ns after 500 s (8 s with Sparse), and nodesets abort it outright (it cannot place one on a node of the logic's bridges). Every deck uses Sparse.
+- Merged fingers. scripts/merge_fingers.py writes Magic's netlist with the fingers of each device (same model, nets, length and finger width) merged into one device of the summed width, junction areas and perimeters, which is how the kit's model takes a multi-finger device when the extractor gives its areas. It keeps every wire capacitance and every plate, so it matches the schematic as Magic's netlist does. The step bench took 220 s against 403 s on Magic's netlist in the same run of four benches (tt, both on the design with wider fingers). The overshoot read 10.36 % against 10.68 %, because the model's finger-count terms see eight fingers in one device rather than eight single ones.
+
+The first clean-clone run on the extracted core with merged fingers took 22.5 minutes and 119 CPU-minutes of user time. Sampled every 3 s, mismatch took 38.4 CPU-minutes, calibrate 17.9, ripple 9.6, dac 9.4 (with the planted fault's run), thd 8.7, step 7.6, startup 7.3 and supply 5.9. The mismatch search now starts at code 160, the middle of the samples' codes on the extraction, which took 9 to 11 trials a sample from code 140.
