@@ -2,17 +2,14 @@
 import re
 import sys
 from collections import OrderedDict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from core_nodes import metres  # noqa: E402
 
 MOS = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$", re.I)
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
 SUMMED = ("w", "ad", "as", "pd", "ps")
-
-
-def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+?)([unpfm]?)", text.lower())
-    if not match:
-        raise ValueError(f"unreadable value {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def merge(netlist):
@@ -46,7 +43,7 @@ def merge(netlist):
         group = groups[key]
         group["count"] += 1
         for k in SUMMED:
-            group[k] += value(params.get(k, "0"))
+            group[k] += metres(params.get(k, "0"))
     lines = []
     for item in out:
         if isinstance(item, tuple):
