@@ -96,6 +96,8 @@ meas ac f3 when hn=-3.0103 fall=1
 let phase = cph(i(vload)/i(vin_meas))
 meas ac phase_100k find phase at=100k
 meas ac phase_200k find phase at=200k
+let input_r = real(v(iin)/i(vin_meas))
+meas ac input_r_1meg find input_r at=1meg
 .endc
 """
 
@@ -229,7 +231,8 @@ def main():
                   for index, line in enumerate(LINES)}
 
     log = run("calibrate_ac", warm(ac_deck(vdd, stimulus, code), settled_nodes))
-    response = measures(log, ["g1_uncal", "f3_uncal", "g1", "g5", "g20", "g40", "f3", "phase_100k", "phase_200k"])
+    response = measures(log, ["g1_uncal", "f3_uncal", "g1", "g5", "g20", "g40", "f3", "phase_100k", "phase_200k",
+                              "input_r_1meg"])
     delay = -(response["phase_200k"] - response["phase_100k"]) / (2 * math.pi * 100e3)
 
     text, counts = nodes_deck(vdd, code)
@@ -259,6 +262,7 @@ def main():
     print(f"shape_20mhz_db = {response['g20'] - response['g1'] - butterworth_db(20e6):.4f}")
     print(f"group_delay_ns = {delay * 1e9:.3f}")
     print(f"group_delay_error_pct = {100 * (delay * 2 * math.pi * CUTOFF / BUTTERWORTH_A1 - 1):.3f}")
+    print(f"input_resistance_ohm = {response['input_r_1meg']:.2f}")
     for k, error in enumerate(decision_error):
         print(f"trial{k}_error_mv = {error * 1e3:.4f}")
     print(f"trial_error_max_mv = {max(map(abs, decision_error)) * 1e3:.4f}")

@@ -64,7 +64,7 @@ Five cases were raised from the plan and the specification alone. Each was check
      - Outcome
      - Covered by
    * - Output branches run out of current at low codes, because they scale with the tail
-     - still open: the output sinks now mirror the fixed reference (vbs) and the folded sources carry tail plus sink, so a branch keeps about 50 uA at every code, and the poly degeneration gives more tail at the same G, but at the lowest-code crossing THD is -33.8 dBc
+     - still open: the output sinks now mirror the fixed reference (vbs) and the folded sources carry tail plus sink, so a branch keeps about 50 uA at every code, and the poly degeneration gives more tail at the same G, but at ss devices with bcs passives, -20 C, THD is -33.8 dBc
      - thd row at every corner; thd at ss devices with bcs passives, -20 C, in the crossing table, listed in signoff/pending
    * - A top code of 1.35 times the target cannot correct gm that is 35 % low
      - 8 always-on units in place of 15 and a larger full scale give 0.50 to 1.41 of the calibrated target at tt, with CR's load outside its plates counted in the target (finding 36); the top is short of 1.54
@@ -120,7 +120,7 @@ The first cut was measured with short runs at one corner and with the calibrate 
    * - Passband -1.61 dB at ss 1.08 V 85 C
      - as for the headroom and G R finding; the passband there is now -1.29 dB at code 384
      - crossing table, listed under crossings
-   * - THD -28.2 dBc at the lowest-code crossing
+   * - THD -28.2 dBc at ss devices with bcs passives, -20 C
      - output branches on the fixed sink line, poly degeneration
      - crossing table (-33.8 dBc, listed under crossings)
    * - A trial that follows a cycle at code 0 reads low
@@ -172,7 +172,7 @@ The corners landing met every binding row at the three corners, but by plate cou
    * - 25: the copy asymmetry set the passband loss, -1.29 dB at ss 1.08 V 85 C
      - open; a loop in each unit that drove one tail's gate against the input met it (0.03 to 0.24 %) but raised tau_match to 1.99 % sigma and was taken out; a tail cascode did not fit the headroom; a fixed share of the negative copy dumped at its folding node met it (-1.05 to -0.47 %) but took gr_node23 to 89 at tt, and under a longer cascode cost the negative copy 0.7 degree of phase, so neither was kept; the feedback copies' excess is now a measured term of the plate rule, so it no longer moves the cutoff
      - row copy_asymmetry on the gm_unit bench and passband_hot_low_supply on the calibrate bench, both listed
-   * - 26: THD -33.8 dBc at the lowest-code crossing
+   * - 26: THD -33.8 dBc at ss devices with bcs passives, -20 C
      - the positive unit's folded unused drain balances its pair; no change aimed at the linear range; -35.8 dBc at code 89 in the crossing run of commit 1922c6b
      - crossing table (thd at ss devices with bcs passives, -20 C)
    * - 27: a trial read wrong after the first large code step, because vcp and vbp had not settled
@@ -239,3 +239,15 @@ The drawn core was checked by its own configuration (DRC, LVS, extraction and th
      - none needed; LVS of the core's configuration finds the split net
      - the planted layout fault core_n1_via_missing
 
+Cases found after the drawn core
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - 44: with mismatch, bias_good sat near the buffer's threshold at 1.08 V (8 of 30 samples low at ss_cold)
+     - matched long units, a 3/4 trip with hysteresis, two inverters
+     - rows bias_good_low and bias_good_low_hot_low_supply

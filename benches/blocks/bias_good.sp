@@ -45,7 +45,7 @@ xbidle idle_a idle vdd 0 sg13g2_buf_1
 .csparam t_ramp=20u
 
 .control
-save v(vdd) v(vcm) v(tap_hi) v(vrst) v(vth) v(ibias) v(good_a) v(idle_a) i(vs_good)
+save v(vdd) v(vcm) v(tap_hi) v(vrst) v(vth) v(ibias) v(good_a) v(idle_a) i(vs_good) v(iref)
 tran 20n 22u 0 20n
 
 * RISE AT THE LOGIC'S THRESHOLD
@@ -86,5 +86,8 @@ echo "margin_mv = $&tmp"
 meas tran i_good avg i(vs_good) from=21u to=22u
 let tmp = -1e6*i_good
 echo "current_ua = $&tmp"
+
+* REFERENCE PIN
+meas tran iref_v find v(iref) at=22u
 .endc
 .end

@@ -25,6 +25,8 @@ vbs -> bias_good -> cal_sar (hold)
 
 The search starts once rst_n is high and the internal bias-good signal has risen, and done follows 134 cycles after the later of the two (134 to 137 in the sign-off run). A drop of bias-good before done restarts the search. rst_n may be released while the supply still ramps. The startup bench, run at tt in the sign-off run, shows a 12 us ramp with rst_n released 1.5 us into it landing on the code of the normal calibration, and a 20 us ramp did so once on the design before the settling cycles of the note on trials on settled bias. For slower ramps rst_n must be released after the supply has settled, because the code that the search finds at a supply on its way up is that supply's code.
 
+The code is found at the supply and temperature of the calibration and then held, so the cutoff moves with any later change of either. A new calibration (rst_n low, then high) is needed after such a change. Every figure assumes a 10 uA reference that is constant over temperature.
+
 ## Results
 
 Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit d45bb87 (SIGNOFF FAIL on one row, tau_node4 at ff_hot, which is now listed; 23.8 minutes on 8 cores, 118 CPU-minutes of user time). The CDCTA core in every whole-circuit figure is the drawn core's extraction (Magic, capacitance only, fingers merged), and the blocks around it (bias, tune_dac, replica_sw, strongarm, bias_good and the kit buffers) are their schematics, as are the block benches of gm_unit and cdu. The tool marks every such mixed figure as schematic in values.csv. The calibrate bench settles at codes 163, 194 and 150 at tt, ss_cold and ff_hot.
@@ -105,7 +107,7 @@ Two commands do all the set-up on a machine with the kit, ngspice, Icarus and `s
     make calibrate     # builds the logic and the core's extraction, runs the calibration at tt, prints the settled code, cycles and cutoff
     make test          # the logic testbenches, the time-constant tests and the bench-code tests
 
-`make capacitors` prints t1 to t4, the rebuilt denominator and the ideal capacitors, then fits the four node totals to the Butterworth magnitude with the terms measured at tt (the [terms] table of design/filter.toml: copy gains and lags, node losses, the CDU's n path, CR's load, the windows' balance and the ladder ratio) and prints each node's plates as its total less its measured parasitic capacitance. The plate counts in design/cdcta_core.spice are the ones it prints. It also prints the plates that CR and CT would need for the design G of 400 uS (30). CR and CT keep 32, which settles G near 426 uS at tt, because 30 plates cost THD at the lowest-code crossing (see the note on the top of the tuning range). The calibrate bench measures the same terms at every corner, so a new set is copied from its tt run when the circuit changes.
+`make capacitors` prints t1 to t4, the rebuilt denominator and the ideal capacitors, then fits the four node totals to the Butterworth magnitude with the terms measured at tt (the [terms] table of design/filter.toml: copy gains and lags, node losses, the CDU's n path, CR's load, the windows' balance and the ladder ratio) and prints each node's plates as its total less its measured parasitic capacitance. The plate counts in design/cdcta_core.spice are the ones it prints. It also prints the plates that CR and CT would need for the design G of 400 uS (30). CR and CT keep 32, which settles G near 426 uS at tt, because 30 plates cost THD at ss devices with bcs passives, -20 C (see the note on the top of the tuning range). The calibrate bench measures the same terms at every corner, so a new set is copied from its tt run when the circuit changes.
 
 `signoff` is a tool this project needs. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that all that failed is listed in signoff/pending. `make signoff` runs it whole.
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners leave out the combinations where the calibrated code is highest or lowest. We run the calibrate and thd benches and the short block benches once at four crossings, outside CI. Supply and temperature crossings reuse a sign-off corner with `--at`. The passive crossings need corners of their own, so they are defined in crossings/crossings.toml, which includes the project's configuration and lives outside signoff/ because CI runs every configuration there.
+The three sign-off corners leave out combinations of process, supply, temperature and passives that move the calibrated code further, such as ss devices at 1.08 V and 85 C, where the code is highest. We run the calibrate and thd benches and the short block benches once at four such crossings, outside CI. They do not bound the code from below. ss devices with bcs passives at -20 C settle lowest of the four, but ff devices at 1.32 V and -20 C with bcs passives, where every term pushes the code down, were not run. Supply and temperature crossings reuse a sign-off corner with `--at`. The passive crossings need corners of their own, so they are defined in crossings/crossings.toml, which includes the project's configuration and lives outside signoff/ because CI runs every configuration there.
 
 | Crossing | Command |
 |---|---|
@@ -30,7 +30,7 @@ Schematic, one run each of calibrate, thd and replica on commit 1922c6b (cascode
 | input settling (%) | replica | -0.05 | -0.07 | 0.04 | -0.05 |
 
 - The passband at ss 1.08 V 85 C is the copy asymmetry's (see its note), which is open. The row passband_hot_low_supply holds this crossing in CI and is listed.
-- THD at the lowest-code crossing meets -35 dBc with 0.8 dB to spare, at code 89.
+- THD at ss devices with bcs passives, -20 C, meets -35 dBc with 0.8 dB to spare, at code 89.
 - The cutoff is within 1.5 % of 10 MHz at every crossing.
 - Power at ff, 1.32 V, 85 C is over the 3.6 mW of the power row, which is judged at the sign-off corners. The crossing run of commit 1800d01 read 4.17 mW there.
 - The time-constant rows are judged at the sign-off corners. At ss 1.08 V 85 C nodes 2 to 4 read about 2 % long, and node 1 is 5.7 % long at ff 1.08 V 85 C; the terms at these crossings were not split further in this round.
@@ -52,7 +52,7 @@ Schematic, one run each of calibrate and thd on commit 1800d01, with the replica
 | tone gain (dB) | thd | -1.56, missed (-1) | -0.62 | -0.88 | -0.58 |
 
 - The passband at ss 1.08 V 85 C is the copy asymmetry's (see its note), which is open. The row passband_hot_low_supply holds this crossing in CI and is listed.
-- THD at the lowest-code crossing now meets -35 dBc, with 0.5 dB to spare, at code 86.
+- THD at ss devices with bcs passives, -20 C, now meets -35 dBc, with 0.5 dB to spare, at code 86.
 - The cutoff is within 2.2 % of 10 MHz at every crossing.
 
 ## Results before it

@@ -87,7 +87,7 @@ The calibrated cutoff at tt now lands at 9.4996 MHz, just under the 9.5 MHz limi
 3. The loop with two sense devices (on inp and inn, sources joined) on both tail gates, and their drains on the tail gates with no follower: 0.02 to 0.24 % at tt and -0.27 to -0.81 % at ss 1.08 V 85 C, but the sense devices had -19 to +2 mV of margin at tt. Making them denser or shorter to lower their source put the quarter tails into triode at ss 1.08 V 85 C (-33 mV), where the loop overcorrects to -12.8 %. Replaced by the follower.
 4. The same loop with the follower and both tails on it: 0.045, 0.092, -0.086 and 0.091 % at tt, ss_cold, ff_hot and ss 1.08 V 85 C. The sense device on inn pumps the vcm line as the pair's second device does, so the sum of the copies' excess phase was 0.23 degree worse at tt than with tail a alone on the loop (see the note on the copies' excess phase). Replaced by the loop on tail a alone.
 
-6. One loop a tail, each sensing its own gate, with 12.5 uA followers, and the reference cascode xrc on vcn, because inn moves in the replica's reversed window. The asymmetry read 0.042, 0.091, -0.094 and 0.095 % at tt, ss_cold, ff_hot and ss 1.08 V 85 C, and the G with inn driven came within -0.51 to -1.06 % of the G with inp driven at the four, so the replica read the filter copies' G. At tt the calibrate bench settled at code 176 and 9.86 MHz (passband -0.18 dB, power 3.15 mW), thd read -42.87 dBc at tt and -46.52 dBc at ss_cold, and the lowest-code crossing -37.03 dBc at code 120. But vcn sits 36 mV below vcm at ss_cold and 57 mV above at ff_hot, so the tails' DC current no longer matched the folded sources that gm_bias's replica sets. At ff_hot with two, three and four times the calibrated DAC current the DC current at node 4 was -3.0, -6.6 and -12.6 uA (+1.4 to +1.6 uA before), and the step bench at ff_hot read a baseline of -35.5 uA and 0.78 % overshoot at code 511. Putting gm_bias's replica pair device on vcn as well took its PMOS source xrp to 29.5 mV at ff_hot. Not kept. The unit needs a static vcm of its own, as a pin from the core, before this can go in.
+6. One loop a tail, each sensing its own gate, with 12.5 uA followers, and the reference cascode xrc on vcn, because inn moves in the replica's reversed window. The asymmetry read 0.042, 0.091, -0.094 and 0.095 % at tt, ss_cold, ff_hot and ss 1.08 V 85 C, and the G with inn driven came within -0.51 to -1.06 % of the G with inp driven at the four, so the replica read the filter copies' G. At tt the calibrate bench settled at code 176 and 9.86 MHz (passband -0.18 dB, power 3.15 mW), thd read -42.87 dBc at tt and -46.52 dBc at ss_cold, and ss devices with bcs passives at -20 C -37.03 dBc at code 120. But vcn sits 36 mV below vcm at ss_cold and 57 mV above at ff_hot, so the tails' DC current no longer matched the folded sources that gm_bias's replica sets. At ff_hot with two, three and four times the calibrated DAC current the DC current at node 4 was -3.0, -6.6 and -12.6 uA (+1.4 to +1.6 uA before), and the step bench at ff_hot read a baseline of -35.5 uA and 0.78 % overshoot at code 511. Putting gm_bias's replica pair device on vcn as well took its PMOS source xrp to 29.5 mV at ff_hot. Not kept. The unit needs a static vcm of its own, as a pin from the core, before this can go in.
 
 7. The loop on tail a alone, with the follower (the section above): 0.03 to 0.24 % at the corners and crossings, taken out for tau_match (1.99 % sigma over 8 samples). The same loop with its quarter tails (xst, xrt) at 24 by 4 um: 1.96 %.
 

@@ -24,4 +24,4 @@ The degeneration is now an rppd resistor (see the note on the degeneration's eve
 | tune_down_pct | 43.0 | 49.3 |
 | tune_up_pct | 80.9 | 69.3 |
 
-The block bench puts the calibrated DAC current at 29.2 uA at tt, which is near code 154. An rppd of 3.5 um instead of 3 um raised the tail current at the lowest-code crossing by only 4.6 % (38.4 against 36.7 uA) and took gm_high_ratio to 1.61, so it was not kept.
+The block bench puts the calibrated DAC current at 29.2 uA at tt, which is near code 154. An rppd of 3.5 um instead of 3 um raised the tail current at ss devices with bcs passives, -20 C, by only 4.6 % (38.4 against 36.7 uA) and took gm_high_ratio to 1.61, so it was not kept.

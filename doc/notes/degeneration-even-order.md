@@ -22,8 +22,8 @@ A fixed resistor compresses the tuning range, since the triode device's resistan
 
 The second and third harmonics at ss_cold are now -42.7 and -46.9 dBc.
 
-## Lowest code
-With ss devices and bcs passives at -20 C the code is lowest and each tail carries only about 37 uA at the calibrated G (34 uA before), so the pair runs short of linear range at a 20 uA peak input. The thd bench there read -25.0 dBc before. With the poly degeneration it read -34.72 dBc (second and third harmonics -37.3 and -38.3 dBc, gain -0.87 dB), against -35 dBc. The final cut, with the replica's PMOS cascode at 7.5 um and on the thd bench's shorter run (tone window from 8 us), reads -32.55 dBc at code 103 (-35.7 and -35.5 dBc, gain -0.87 dB). The replica switches changed between the two runs as well, so the drop is not yet assigned to one change. The crossing run of commit 5b52af6 reads -33.8 dBc at code 112 (see the crossing table). A second harmonic remains that the poly degeneration does not explain. It may come from the tails' response to the source nodes' common-mode swing or from the nodes' DC offsets (up to 5 uA at nodes 2 and 3), and this was not traced.
+## Low code
+With ss devices and bcs passives at -20 C the code is the lowest of the corners and crossings run, and each tail carries only about 37 uA at the calibrated G (34 uA before), so the pair runs short of linear range at a 20 uA peak input. The thd bench there read -25.0 dBc before. With the poly degeneration it read -34.72 dBc (second and third harmonics -37.3 and -38.3 dBc, gain -0.87 dB), against -35 dBc. The final cut, with the replica's PMOS cascode at 7.5 um and on the thd bench's shorter run (tone window from 8 us), reads -32.55 dBc at code 103 (-35.7 and -35.5 dBc, gain -0.87 dB). The replica switches changed between the two runs as well, so the drop is not yet assigned to one change. The crossing run of commit 5b52af6 reads -33.8 dBc at code 112 (see the crossing table). A second harmonic remains that the poly degeneration does not explain. It may come from the tails' response to the source nodes' common-mode swing or from the nodes' DC offsets (up to 5 uA at nodes 2 and 3), and this was not traced.
 
 ```
 signoff sim crossings/crossings.toml thd --corner ss_bcs_cold

@@ -4,10 +4,11 @@ The calibration now waits for the references. A bias-good detector (design/bias_
 
 ## Design
 
-The detector hangs on vbs, the reference diode's gate line, and draws about 20 uA. It has two parts:
+The detector hangs on vbs through a 10 kohm and 0.15 pF filter of its own and draws 28 to 36 uA. It has three parts:
 
-- A test branch, in which a copy of the reference diode (4/2 um, 10 uA) pulls its current through a PMOS diode of 8/6.7 um. The diode takes more supply than any reference branch, so the branch carries its full current only once every reference is up.
-- A current comparator, in which a mirror of the test current works against 8.75 uA from vbs. The output rises once the test current passes 7/8 of its full value. A weak long NMOS holds the output low when no reference current flows, and the vbs sink holds it low while the test branch is starved.
+- A test branch, in which a copy of the reference current (16 units of 0.75/3 um) pulls its current through a PMOS diode of 16/11.5 um. The diode takes more supply than any reference branch, so the branch carries its full current only once every reference is up.
+- A current comparator, in which a mirror of the test current works against 12 units from vbs. The output rises once the test current passes 3/4 of its full value. Two of the sink's units are then switched out, so it falls back only at 5/8. A weak long NMOS holds the comparator low when no reference current flows.
+- Two inverters, which drive the kit buffer with rail levels.
 
 The logic synchronises bias_good with two flip-flops that share the reset synchroniser's asynchronous reset. A bias_good that is already high therefore arrives on the same edge as the reset release, and the normal sequence keeps its length from rst_n to done (98 cycles when the hold was added, 134 since the settling cycles of the note on trials on settled bias). If bias_good falls before done, the logic goes back to the start of the count with the reset code and phases, and the search restarts once it is high again. After done the clock is stopped, so a later drop is not seen and only rst_n starts a new search.
 
@@ -30,17 +31,17 @@ Code 256 gives 11.67 MHz at tt, outside the specification's 5 %. At 10 us the er
 
 ## Figures
 
-Detector bench (`signoff sim signoff/causal_trim.toml bias_good --corner CORNER -j 1`, schematic). The supply is ramped over 20 us with the references, the DAC at code 256 and the core. The references are the step (tap_hi - vcm), the segment (vth - vrst), vcm and the tail line, and each is taken as up once it stays within 1 % of its value at 1.08 V.
+Detector bench (`signoff sim signoff/causal_trim.toml bias_good -j 4`, schematic). The supply is ramped over 20 us with the references, the DAC at code 256 and the core. The references are the step (tap_hi - vcm), the segment (vth - vrst), vcm and the tail line, and each is taken as up once it stays within 1 % of its value at 1.08 V.
 
 | Corner | bias_good rises at | References up at | Margin | Current |
 |---|---|---|---|---|
-| tt | 0.987 V | 0.920 V | 66 mV | 20.0 uA |
-| ss_cold | 1.041 V | 0.937 V | 104 mV | 18.6 uA |
-| ff_hot | 0.944 V | 0.926 V | 18 mV | 21.0 uA |
-| ss, 1.08 V, 85 C | 1.045 V | 0.977 V | 68 mV | 18.6 uA |
-| ff, 1.32 V, -20 C | 0.956 V | 0.908 V | 47 mV | 21.4 uA |
+| tt | 0.973 V | 0.917 V | 56.0 mV | 32.4 uA |
+| ss_cold | 0.962 V | 0.904 V | 58.4 mV | 28.3 uA |
+| ff_hot | 0.980 V | 0.936 V | 43.8 mV | 36.1 uA |
+| ss, 1.08 V, 85 C | 1.050 V | 0.973 V | 77.5 mV | 28.0 uA |
+| ff, 1.32 V, -20 C | 0.904 V | 0.896 V | 8.1 mV | 36.1 uA |
 
-The last two rows were run with `--corner ss_cold --at temp=85` and `--corner ff_hot --at temp=-20`. A second detector with no reference current stays below 0.3 mV from 0.4 V of supply on. Below about 0.4 V every gate is under threshold and the buffer's output is not defined, but no logic runs there.
+The last two rows were run with `--corner ss_cold --at temp=85` and `--corner ff_hot --at temp=-20`. A second detector with no reference current stays below 0.3 mV from 0.4 V of supply on. Below about 0.4 V every gate is under threshold and the buffer's output is not defined, but no logic runs there. The bias_good_samples bench holds the same detector over 30 mismatch samples at each corner and at ss, 1.08 V, 85 C (note on bias-good read low with device mismatch).
 
 The normal sequence is unchanged. Calibrate bench (`signoff sim signoff/causal_trim.toml calibrate --corner CORNER -j 1`, schematic):
 
@@ -71,6 +72,8 @@ Code 192 gives 10.46 MHz at 1.2 V and tt (.ac of the calibrate bench at that cod
 
 ## Attempts at the detector
 
+The first detectors were tried for their spread of the rise over the corners, without mismatch:
+
 1. An 8/2 um PMOS diode with a 19 kohm rppd in the test branch rose at 0.93 V at tt, 1.04 V at ss_cold and 0.85 V at ff_hot. A 0.2 V spread cannot fit between the references (about 0.93 V) and 1.05 V.
-2. A PMOS source from a diode line feeding an rppd and an NMOS diode, whose current was mirrored against a PMOS copy, spread as much (0.78 V at ff_hot to 0.98 V at ss_cold with a 55 kohm rppd). At low supply the diode line collapses first and the PMOS devices act as switches, so the output read high near 0.5 V of supply at ff_hot. Not kept.
-3. The diode at low current density, near its zero-temperature-coefficient point: 4/3.4 um rose at 0.99, 1.05 and 0.94 V. The 8/6.7 um diode rises at 0.987, 1.041 and 0.944 V and is kept. Its thinnest figures are the margin at ff_hot (18 mV) and the rise at ss, 1.08 V, 85 C (1.045 V, 5 mV inside the row's 1.05 V). Mismatch was not run.
+2. A PMOS source from a diode line feeding an rppd and an NMOS diode, whose current was mirrored against a PMOS copy, spread as much (0.78 V at ff_hot to 0.98 V at ss_cold with a 55 kohm rppd). At low supply the diode line collapses first and the PMOS devices act as switches, so the output read high near 0.5 V of supply at ff_hot.
+3. A PMOS diode at low current density over a 4/2 um test copy, compared at 7/8 without gain after it, rose at 0.987, 1.041 and 0.944 V, but read low at a steady 1.08 V in some mismatch samples. The note on bias-good read low with device mismatch covers it and the present detector.

@@ -9,11 +9,11 @@ The dac bench also took its target from CR's plates alone (3.95 pF at 32 plates)
 
 ## Attempts
 1. DAC full scale (xns) from 57.5 to 62.5 and 67.5 uA: range_high 1.540 and 1.532 against the old target. The unit's G flattens at the top of the range, so more current does not reach further.
-2. CR and CT at 30 plates, the count that the design G of 400 uS needs once CR's load and the windows' balance are taken off (`make capacitors` now prints it). The target falls by 6 %, so range_high read 1.638 against the old target (about 1.51 against the new one), and the node plates became 15, 54, 86 and 83. But the calibrated tail current falls with the target, and THD at the lowest-code crossing (ss devices, bcs passives, -20 C) fell from -35.8 to -33.9 dBc. Not kept.
+2. CR and CT at 30 plates, the count that the design G of 400 uS needs once CR's load and the windows' balance are taken off (`make capacitors` now prints it). The target falls by 6 %, so range_high read 1.638 against the old target (about 1.51 against the new one), and the node plates became 15, 54, 86 and 83. But the calibrated tail current falls with the target, and THD at ss devices with bcs passives, -20 C, fell from -35.8 to -33.9 dBc. Not kept.
 
-3. Less degeneration in every unit (xmr 2 by 2.5 um instead of 2 by 3 um), so that the same tail current gives more G. range_high read 1.49 against the calibrated target at tt, and THD at the lowest-code crossing fell to -34.8 dBc. Not kept.
+3. Less degeneration in every unit (xmr 2 by 2.5 um instead of 2 by 3 um), so that the same tail current gives more G. range_high read 1.49 against the calibrated target at tt, and THD at ss devices with bcs passives, -20 C, fell to -34.8 dBc. Not kept.
 
-The row stays listed. Every attempt that reached further lowered the tail current at the lowest code, where THD has 0.8 dB of margin. Reaching 1.54 needs more G at the top code without less current at the bottom, which the unit's headroom at its largest tail current limits.
+The row stays listed. Every attempt that reached further lowered the tail current at the low codes, where THD has 0.8 dB of margin at ss devices with bcs passives, -20 C. Reaching 1.54 needs more G at the top code without less current at the bottom, which the unit's headroom at its largest tail current limits.
 
 ## Commands
 
