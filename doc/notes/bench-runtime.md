@@ -159,3 +159,9 @@ Magic writes every finger as its own device, 838 MOS fingers for the core's 124 
 - Merged fingers. scripts/merge_fingers.py writes Magic's netlist with the fingers of each device (same model, nets, length and finger width) merged into one device of the summed width, junction areas and perimeters, which is how the kit's model takes a multi-finger device when the extractor gives its areas. It keeps every wire capacitance and every plate, so it matches the schematic as Magic's netlist does. The step bench took 220 s against 403 s on Magic's netlist in the same run of four benches (tt, both on the design with wider fingers). The overshoot read 10.36 % against 10.68 %, because the model's finger-count terms see eight fingers in one device rather than eight single ones.
 
 The first clean-clone run on the extracted core with merged fingers took 22.5 minutes and 119 CPU-minutes of user time. Sampled every 3 s, mismatch took 38.4 CPU-minutes, calibrate 17.9, ripple 9.6, dac 9.4 (with the planted fault's run), thd 8.7, step 7.6, startup 7.3 and supply 5.9. The mismatch search now starts at code 160, the middle of the samples' codes on the extraction, which took 9 to 11 trials a sample from code 140.
+
+## The run with the bias_good_samples bench
+
+The clean-clone run of commit 8eeadc9 took 46.2 minutes on 8 cores and 232.6 CPU-minutes of user time. That machine is slower than the one of the runs above: the strongarm bench alone at tt took 41.7 and 45.8 s of user time on it, against 21 s in the table of cuts, and gm_bias_loop 61 s against 27 s. Sampled every 3 s, mismatch took 49.1 CPU-minutes, calibrate 37.1, bias_good_samples 19.4, ripple 17.9, startup 16.9, thd 16.8, step 15.5, supply 10.3, dac 9.2 with 6.5 more for the planted fault's runs, and replica 8.5. The slowest single run was the startup bench's slow ramp at tt (10.8 CPU-minutes).
+
+The bias_good_samples bench makes 120 runs, one operating point each swept up to the corner's supply. About two thirds of a run is the first operating point, which gmin stepping finds in some 1,600 iterations. Source stepping alone took 32 s against 12 s for the same sample, so the bench keeps gmin stepping. Neither the aim of 30 minutes nor the 180 CPU-minutes of a two-core machine within CI's time was met on this machine.

@@ -43,7 +43,7 @@ Nominal rise on the bias_good bench (`signoff sim signoff/causal_trim.toml bias_
 | ss, 1.08 V, 85 C | 1.050 V | 0.973 V | 77.5 mV | 28.0 uA |
 | ff, 1.32 V, -20 C | 0.904 V | 0.896 V | 8.1 mV | 36.1 uA |
 
-Mismatch on the bias_good_samples bench (`signoff sim signoff/causal_trim.toml bias_good_samples -j 8`, 30 samples each). The sweep steps by 10 mV, so each rise is read to about 10 mV.
+Mismatch on the bias_good_samples bench (`signoff sim signoff/causal_trim.toml bias_good_samples -j 8`, 30 samples each). The sign-off run of commit 8eeadc9 read the same ranges. The sweep steps by 10 mV, so each rise is read to about 10 mV.
 
 | Corner | Rise over 30 samples | Sigma | Samples read low |
 |---|---|---|---|

@@ -43,23 +43,21 @@ Detector bench (`signoff sim signoff/causal_trim.toml bias_good -j 4`, schematic
 
 The last two rows were run with `--corner ss_cold --at temp=85` and `--corner ff_hot --at temp=-20`. A second detector with no reference current stays below 0.3 mV from 0.4 V of supply on. Below about 0.4 V every gate is under threshold and the buffer's output is not defined, but no logic runs there. The bias_good_samples bench holds the same detector over 30 mismatch samples at each corner and at ss, 1.08 V, 85 C (note on bias-good read low with device mismatch).
 
-The normal sequence is unchanged. Calibrate bench (`signoff sim signoff/causal_trim.toml calibrate --corner CORNER -j 1`, schematic):
+The hold does not lengthen the normal sequence, because bias_good rises ahead of the reset release. Calibrate bench in the sign-off run of commit 8eeadc9 (extracted core):
 
 | Corner | Code | Cycles | fc | Power | bias_good ahead of rst_n |
 |---|---|---|---|---|---|
-| tt | 169 | 98 | 9.967 MHz | 2.536 mW | 608 ns |
-| ss_cold | 203 | 98 | 9.851 MHz | 2.235 mW | 464 ns |
-| ff_hot | 152 | 98 | 10.281 MHz | 2.897 mW | 711 ns |
+| tt | 164 | 134 | 9.983 MHz | 3.138 mW | 571 ns |
+| ss_cold | 194 | 134 | 9.852 MHz | 2.765 mW | 545 ns |
+| ff_hot | 150 | 134 | 10.244 MHz | 3.581 mW | 653 ns |
 
-Codes and cutoffs are those of the sign-off run before the hold, and power rose by about 25 uW at tt.
-
-The supply bench's whole-IP transfer at tt (`signoff sim signoff/causal_trim.toml supply --corner tt -j 1`) is 8.99 uS against 8.95 uS without the detector. Tapping vbs directly gave 9.03 uS, so the detector takes vbs through a 10 kohm and 0.15 pF filter of its own.
+The supply bench's whole-IP transfer in the same run is 24.0, 20.4 and 25.9 uS at tt, ss_cold and ff_hot. The detector takes vbs through a 10 kohm and 0.15 pF filter of its own, because tapping vbs directly had raised the transfer at tt when the hold was added.
 
 ## Slow ramps
 
-The startup bench (`signoff sim signoff/causal_trim.toml startup --corner tt -j 1`) runs the normal calibration and a 12 us ramp with rst_n released at 1.5 us. Both land on code 169 at tt. bias_good rises at 0.989 V, 266 cycles after rst_n. With the settling cycles, the replica drive and the tail gate loop of the later changes the same bench gave code 187 for both at tt, with the slow ramp done 302 cycles after rst_n.
+The startup bench (`signoff sim signoff/causal_trim.toml startup --corner tt -j 1`) runs the normal calibration and a 12 us ramp with rst_n released at 1.5 us. In the sign-off run of commit 8eeadc9 both land on code 164 at tt. bias_good rises at 0.977 V of the slow ramp, and the slow ramp is done 300 cycles after rst_n.
 
-The hold keeps the search off starved references, but with a slow ramp the search then runs close to the supply at which bias_good rises, and the code is the one that belongs to that supply. The calibration itself moves with the supply: at tt with a steady 1.08 V it settles at 192 and 10.19 MHz (`--at vdd=1.08`), against 169 and 9.97 MHz at 1.2 V. Single runs at tt outside CI, through a scratch command bench that called the startup bench's slow case with a longer ramp (not kept):
+The hold keeps the search off starved references, but with a slow ramp the search then runs close to the supply at which bias_good rises, and the code is the one that belongs to that supply. The calibration itself moves with the supply: at tt with a steady 1.08 V it settles at 192 and 10.19 MHz (`--at vdd=1.08`), against 169 and 9.97 MHz at 1.2 V. Single runs at tt outside CI on the first detector, before the settling cycles, through a scratch command bench that called the startup bench's slow case with a longer ramp (not kept):
 
 | Ramp | bias_good rises at | Code | Trials |
 |---|---|---|---|
@@ -68,7 +66,7 @@ The hold keeps the search off starved references, but with a slow ramp the searc
 | 40 us | 0.985 V | 192 | 256, 128, 192, 224, 208, 200, 196, 194, 193 |
 | 100 us | 0.984 V | 192 | 256, 128, 192, 224, 208, 200, 196, 194, 193 |
 
-Code 192 gives 10.46 MHz at 1.2 V and tt (.ac of the calibrate bench at that code), inside the specification by 37 kHz. The 20 us ramp is the slowest shown to land on the undisturbed code. For that code with a slower ramp, rst_n must be released after the supply has settled. No ramp ends at the top code as before. The 40 us and 100 us runs took 9 and 28 CPU-minutes.
+Code 192 gives 10.46 MHz at 1.2 V and tt (.ac of the calibrate bench at that code), inside the specification by 37 kHz. On that design the 20 us ramp was the slowest shown to land on the undisturbed code. The longer ramps were not rerun on the present detector. For that code with a slower ramp, rst_n must be released after the supply has settled. No ramp ends at the top code as before. The 40 us and 100 us runs took 9 and 28 CPU-minutes.
 
 ## Attempts at the detector
 
