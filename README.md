@@ -16,7 +16,7 @@ vbs -> bias_good -> cal_sar (hold)
 | vdd, vss | supply | 1.08 to 1.32 V, shared by the analog blocks and the logic |
 | iin | input | signal current into the CDU's p input |
 | iout | output | filtered current, into a node near 0.5 V |
-| iref | input | 10 uA reference current, sunk by the IP. The pin sits at up to 0.92 V (ss_cold; 0.82 V at tt and 0.71 V at ff_hot), so the source that feeds it must hold 10 uA with the rest of the supply across it, 0.16 V at 1.08 V |
+| iref | input | 10 uA reference current, sunk by the IP. The pin sits at up to 0.92 V (ss_cold; 0.82 V at tt and 0.71 V at ff_hot; bias_good bench on the schematic, sign-off run of 8eeadc9), so the source that feeds it must hold 10 uA with the rest of the supply across it, 0.16 V at 1.08 V |
 | clk | input | 20 MHz calibration clock |
 | rst_n | input | low resets the logic; a rising edge starts a calibration |
 | done | output | high once the code is held and the logic's clock has stopped |
@@ -31,7 +31,7 @@ The code is found at the supply and temperature of the calibration and then held
 
 Figures from `signoff run signoff/causal_trim.toml`, run whole by `.ci/run` on a clean clone of commit 8eeadc9 (SIGNOFF OPEN, every failing row listed; 46.2 minutes on 8 cores, 232.6 CPU-minutes of user time on a machine that runs the strongarm bench alone in 42 s, against 21 s on the machine of earlier runs). The CDCTA core in every whole-circuit figure is the drawn core's extraction (Magic, capacitance only, fingers merged), and the blocks around it (bias, tune_dac, replica_sw, strongarm, bias_good and the kit buffers) are their schematics, as are the block benches of gm_unit and cdu. The tool marks every such mixed figure as schematic in values.csv. The calibrate bench settles at codes 164, 194 and 150 at tt, ss_cold and ff_hot.
 
-Every figure is taken with a Norton source of 100 kohm and 0.2 pF at iin, as the benches apply it. iin's input resistance is 1.52 to 1.87 kohm at 1 MHz over the corners at the settled code (1.97 kohm at ss, 1.08 V, 85 C), so that source takes 1.5 to 1.8 % of the signal current. A source of lower resistance takes more, and the passband at ss_cold has 0.06 dB left against its limit.
+Every figure is taken with a Norton source of 100 kohm and 0.2 pF at iin, as the benches apply it. iin's input resistance is 1.52 to 1.87 kohm at 1 MHz over the corners at the settled code (1.97 kohm at ss, 1.08 V, 85 C; calibrate bench with the extracted core, same run), so that source takes 1.5 to 1.8 % of the signal current. A source of lower resistance takes more, and the passband at ss_cold has 0.06 dB left against its limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
